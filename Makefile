@@ -1,0 +1,40 @@
+PYTHON ?= python3
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sizing rtl probes logic-bench reset-test test signoff check clean
+
+all: rtl
+
+sizing:
+	$(PYTHON) -m sorrel.sizing --out build/sizing --plots doc/img
+
+rtl: build/rtl/sorrel_cal_cosim.vvp
+
+build/rtl/sorrel_cal_cosim.vvp: rtl/sorrel_cal.sv benches/sorrel_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sorrel_cal_cosim -o $@ benches/sorrel_cal_cosim.sv rtl/sorrel_cal.sv
+
+logic-bench: rtl/sorrel_cal.sv benches/logic/sorrel_cal_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s sorrel_cal_tb -o build/logic/sorrel_cal_tb.vvp benches/logic/sorrel_cal_tb.sv rtl/sorrel_cal.sv
+	vvp -n build/logic/sorrel_cal_tb.vvp
+
+reset-test: rtl/sorrel_cal.sv benches/logic/reset_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s reset_tb -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv rtl/sorrel_cal.sv
+	vvp -n build/logic/reset_tb.vvp
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+probes:
+	$(PYTHON) -m sorrel.netlist benches/lock.sp > benches/vce_probes.inc
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+* sorrel-quad cal: whole circuit calibrated by the controller at 11 GHz
+.param vdd=2.5 vdd_logic=1.2 fin=11e9 ripple=0 unbalance=0 t_down=1
+.param tstart=52n
+.csparam fin_hz = {fin}
+.include $ROOT/benches/dut.spice
+.include $ROOT/benches/quad_load.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/fixture.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+
+xdut vcc vcc_cal vdd_cal vdd_logic 0 iref lo_in_p lo_in_n i_p i_n q_p q_n
++ code0 code1 code2 code3 code4 code5 det_en q_inv cmp_clk cmp_out sorrel_quad
+
+* receiver wiring, made unequal by unbalance = +1 (q later) or -1 (i later)
+.param cwire=10f cextra=60f
+.param ci={cwire + cextra*max(-unbalance, 0)} cq={cwire + cextra*max(unbalance, 0)}
+xwire_ip i_p 0 cap_cmim w={sqrt(ci/1.5e-15)*1u} l={sqrt(ci/1.5e-15)*1u}
+xwire_in i_n 0 cap_cmim w={sqrt(ci/1.5e-15)*1u} l={sqrt(ci/1.5e-15)*1u}
+xwire_qp q_p 0 cap_cmim w={sqrt(cq/1.5e-15)*1u} l={sqrt(cq/1.5e-15)*1u}
+xwire_qn q_n 0 cap_cmim w={sqrt(cq/1.5e-15)*1u} l={sqrt(cq/1.5e-15)*1u}
+
+* 100 MHz calibration clock with 100 ps edges, reset, and start after the divider has locked
+vclk clk_source 0 dc 0 pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+xclk_in clk_in clk drive 0 sg13g2_buf_1
+vreset reset 0 dc 0 pwl(0 0 20n 0 20.1n {vdd_logic})
+vstart start 0 dc 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd_logic})
+
+* controller through d_cosim; bridges switch at half the logic supply, with no unknown band
+aadc [cmp_seen start reset clk_in] [cmp_digital start_digital reset_digital clk_digital] bridge_in
+.model bridge_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=10p fall_delay=10p)
+acontroller [cmp_digital start_digital reset_digital clk_digital]
++ [cmp_clk_digital det_en_digital q_inv_digital done_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital]
++ null controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sorrel_cal_cosim.vvp"]
+adac [cmp_clk_digital det_en_digital q_inv_digital done_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital]
++ [cmp_clk_bridge det_en_bridge q_inv_bridge done code5_bridge code4_bridge code3_bridge code2_bridge code1_bridge code0_bridge] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=50p t_fall=50p)
+rdone done 0 1meg
+
+* controller outputs reach the ip through standard cells
+xcmp_clk cmp_clk cmp_clk_bridge drive_cal 0 sg13g2_buf_1
+xdet_en det_en det_en_bridge drive 0 sg13g2_buf_1
+xq_inv q_inv q_inv_bridge drive 0 sg13g2_buf_1
+xcode0 code0 code0_bridge drive 0 sg13g2_buf_1
+xcode1 code1 code1_bridge drive 0 sg13g2_buf_1
+xcode2 code2 code2_bridge drive 0 sg13g2_buf_1
+xcode3 code3 code3_bridge drive 0 sg13g2_buf_1
+xcode4 code4 code4_bridge drive 0 sg13g2_buf_1
+xcode5 code5 code5_bridge drive 0 sg13g2_buf_1
+
+.option method=trap reltol=1e-4
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(vcc_cal) v(vdd_cal) v(vdd_logic) v(iref)
+.save i(vvcc) i(vvcc_cal) i(vvdd_cal) i(vvdd_logic) i(viref)
+.save v(clk) v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(xdut.s) v(xdut.d) v(cmp_out) v(cmp_clk) v(det_en) v(q_inv)
+.include $ROOT/benches/vce_probes.inc
+
+.control
+set filetype=binary
+tran 1p 230n 0 4p
+let fin = time * 0 + fin_hz
+write waves.raw all fin
+.endc
+.end

@@ -1,0 +1,15 @@
+* trim code from the parameter code, each bit through a standard cell
+.param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)} bit4={floor(code/16) - 2*floor(code/32)} bit5={floor(code/32) - 2*floor(code/64)}
+vbit0 bit0 0 dc 0 pwl(0 0 2n {vdd_logic*bit0})
+vbit1 bit1 0 dc 0 pwl(0 0 2n {vdd_logic*bit1})
+vbit2 bit2 0 dc 0 pwl(0 0 2n {vdd_logic*bit2})
+vbit3 bit3 0 dc 0 pwl(0 0 2n {vdd_logic*bit3})
+vbit4 bit4 0 dc 0 pwl(0 0 2n {vdd_logic*bit4})
+vbit5 bit5 0 dc 0 pwl(0 0 2n {vdd_logic*bit5})
+xbit0 code0 bit0 drive 0 sg13g2_buf_1
+xbit1 code1 bit1 drive 0 sg13g2_buf_1
+xbit2 code2 bit2 drive 0 sg13g2_buf_1
+xbit3 code3 bit3 drive 0 sg13g2_buf_1
+xbit4 code4 bit4 drive 0 sg13g2_buf_1
+xbit5 code5 bit5 drive 0 sg13g2_buf_1

@@ -1,0 +1,32 @@
+* supplies ramp up in 2 ns and down again at t_down, ripple on vcc where the bench asks for it
+vvcc vcc_ramp 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
+vripple vcc vcc_ramp dc 0 pulse({-ripple/2} {ripple/2} 0 100p 100p 4.9n 10n)
+vvcc_cal vcc_cal 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
+vvdd_cal vdd_cal 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
+vvdd_logic vdd_logic 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
+
+* bench drivers have supplies of their own, so the ip's currents are measured alone
+vdrive drive 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
+vdrive_cal drive_cal 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
+vgenerator generator 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
+vreceiver receiver 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
+
+* iref arrives as late and leaves as early as the port rule allows, when vcc passes 1.5 V
+.param t_iref_on={2n*1.5/vdd} t_iref_off={t_down + 2n*(1 - 1.5/vdd)}
+iiref generator iref_source dc 0 pwl(0 0 {t_iref_on} 0 {t_iref_on + 0.2n} 100u {t_iref_off} 100u {t_iref_off + 0.2n} 0)
+riref generator iref_source 1meg
+viref iref_source iref 0
+
+* 2 x 50 ohm source, 400 mVpp differential emf, so 200 mVpp into the matched input
+vlo_p lo_source_p 0 dc 0 sin(0 0.1 {fin})
+vlo_n lo_source_n 0 dc 0 sin(0 -0.1 {fin})
+rlo_p lo_source_p lo_in_p 50
+rlo_n lo_source_n lo_in_n 50
+
+* receiver's switching quads on the ip outputs
+xquad_i receiver 0 i_p i_n quad_load
+xquad_q receiver 0 q_p q_n quad_load
+
+* the controller's input buffer loads cmp_out
+xcmp_seen cmp_seen cmp_out drive_cal 0 sg13g2_buf_1
+ccmp_seen cmp_seen 0 2f

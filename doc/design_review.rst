@@ -1,0 +1,116 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reading and hand calculation against the
+specification, the locked limits and the PDK's device models. Each finding below came with a
+failing case, and the architecture was changed before the blocks were designed. The last column
+names the bench figure or test that now covers the finding. Bench figures are printed by
+``signoff run signoff/sorrel_quad.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim steers the tails by up to 12.5%, so I and Q amplitudes differ by that much and
+       image rejection falls to 18 dB at codes 0 and 63, which the phase detector cannot see.
+     - blocking
+     - Each ring output feeds a limiting pair on a fixed tail before the emitter followers.
+     - ``trim.amp_imbalance_db`` (codes 0 and 63), ``cal.amp_imbalance_db`` (code reached)
+   * - Inverting Q after its transconductor delays Q alone by 1.4 to 4.5 ps (2.8 to 9 degrees),
+       which the two-pass mean does not cancel.
+     - blocking
+     - An identical commutator, held straight, sits in the I path. The detector taps the quad
+       bases on equal routes, with a skew budget of 0.3 degrees.
+     - detector block testbench (``benches/blocks``), skew with q_inv low and high
+   * - A model whose second pass inverts the offset with the signal nulls both passes at the same
+       point and cancels nothing.
+     - blocking
+     - The model's second decision is sign(-phase error - skew + offset) before the controller
+       inverts it.
+     - ``logic.failures``: phase error of plus and minus 3 degrees against offset of plus and
+       minus 2 degrees, all four signs, result within one step of the null
+   * - A 1.08 V logic level saturates a commutator or starves an npn steering switch in the
+       2.5 V stacks.
+     - blocking
+     - sg13_hv level shifters with no static current, inside the trim DAC and the detector.
+     - ``trim`` DC sweep of all 64 codes at every corner, including 1.08 V logic at slow
+   * - The trim window was miscomputed. From code 32 to 63 there are 31 steps, so the mean step
+       must lie between 0.1935 and 0.25 degrees, while corners alone move the phase per step by
+       about 1.28.
+     - erodes trim_step
+     - Window restated. The phase per step is measured at slow and fast.
+     - ``trim.span_low_deg``, ``trim.span_high_deg``, ``trim.step_max_deg`` and the per-code
+       figures at every corner
+   * - With a pair switched, its emitters sit at 1.83 V at the fast corner, and the tail then
+       sees 1.53 to 1.60 V.
+     - blocking
+     - A series resistor between each pair's emitters and its tail collector, and at least 0.45 V
+       of tail degeneration.
+     - ``lock.vce_max_v`` at both band edges and codes 0, 32 and 63
+   * - Once the detector's bias is removed, its followers hold up to 2.1 V above sinks whose
+       emitters sit at vss.
+     - blocking
+     - An sg13_hv PMOS header on vcc_cal, sg13_hv NMOS clamps on the hold, filter, s and d nodes,
+       and AC-coupled inputs whose bias collapses.
+     - ``cal.vce_max_v`` and ``cal.pd_current_ua`` at every corner
+   * - The free-running frequency moves to 4.9 GHz at slow and 6.2 GHz at fast, so the lock range
+       needed is about three times the band.
+     - blocking
+     - Injection set for at least 25% one-sided lock range at every corner and trim extreme.
+     - ``python3 -m sorrel.lock_sweep`` (lock edges), ``lock.drift_deg`` at both band edges
+   * - Supply ripple reaches both tail bases through the input buffer's loads and a 72 MHz
+       coupling corner, about -29 dBc of sideband.
+     - blocking
+     - The input buffer's output common mode is held independent of vcc.
+     - ``ripple.spur_dbc`` and ``ripple.tail_ripple_a_pct`` at both band edges
+   * - Ripple and start-up were judged at 11 GHz, while the band edges raise phase sensitivity
+       and lock time by 1.6 to 1.9 times.
+     - erodes ripple and startup
+     - Ripple runs at 10.3 and 11.65 GHz, start-up at both band edges and three codes.
+     - ``ripple.spur_dbc`` and ``lock.lock_time_ns`` at the band edges
+   * - The second search started from the first result, and the detector had 5 ns to wake.
+     - blocking for large errors
+     - No decision in the cycle that turns the detector on or flips q_inv. Both searches start
+       at code 32, and done rises at edge 14.
+     - ``cal.cycles``, and ``logic.failures`` (every trial code of both searches)
+   * - 200 mVpp could be read as the source EMF, and three locked transients need more than the
+       mismatch bench's budget.
+     - erodes lock margin and CI time
+     - 200 mVpp is the differential voltage into a matched load (400 mVpp EMF). The mismatch
+       budget is 250,000 points a sample.
+     - source of ``benches/fixture.spice``; the mismatch bench is not built yet
+
+A second reading of the plan against the specification added four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With a stuck comparator the two searches end at 0 and 63, their mean is 32, and the cal
+       rows pass on a symmetric ring that needed no trim.
+     - blocking
+     - The cal bench also runs with the receiver's I and Q wiring unequal, about 4 degrees either
+       way, and must start below 32 dB and end at or above it.
+     - rows ``cal_unbalanced`` and ``cal_unbalanced_before``
+   * - With vcc up and iref absent, the ring's tail transistors see at least 2.1 V.
+     - blocking
+     - Port rule: iref flows whenever vcc is above 1.5 V. Every bench brings iref in as vcc passes
+       1.5 V, and the lock bench also removes it as vcc falls through 1.5 V.
+     - ``lock.vce_max_v`` and ``cal.vce_max_v``
+   * - The lock rows could pass on the schematic while the drawn core loses lock.
+     - blocking at release
+     - The lock bench is to be held on the extracted divider and DAC.
+     - not built yet (listed in signoff/pending)
+   * - A start held high until done launches a second calibration.
+     - blocking
+     - start is taken on its rising edge and must fall before another run. done falls at edge 0
+       of each run.
+     - ``logic.failures`` (start held high for 40 cycles past done)

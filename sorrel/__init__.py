@@ -1,0 +1,1 @@
+"""Measurement and simulation helpers of the sorrel-quad LO generator."""

@@ -1,0 +1,149 @@
+"""Hierarchy of the project's SPICE netlists, flattened far enough to name every bipolar's terminals."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GROUND = {"0", "gnd", "vss!"}
+KIT_PATH = re.compile(r"/libs\.(tech|ref)/")
+BIPOLARS = {"npn13g2", "npn13g2l", "npn13g2v"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments taken out."""
+    lines = []
+    for raw in text.split("\n"):
+        line = re.sub(r"\s(;|\$\s).*$", "", raw.rstrip())
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read(paths):
+    """(subcircuits, top-level lines) of the files, following .include of the project's own files."""
+    subcircuits, top, seen = {}, [], set()
+
+    def visit(path):
+        path = Path(path).resolve()
+        if path in seen:
+            return
+        if not path.is_file():
+            raise NetlistError(f"{path}: no such netlist")
+        seen.add(path)
+        current = None
+        for original in logical_lines(path.read_text(errors="replace")):
+            line = original.lower()
+            words = line.split()
+            if words[0] in (".include", ".inc"):
+                name = os.path.expandvars(original.split()[1].strip("'\"").replace("$ROOT", str(ROOT)))
+                if not KIT_PATH.search(name):
+                    visit(path.parent / name if not Path(name).is_absolute() else name)
+            elif words[0] == ".control":
+                current = "control"
+            elif words[0] == ".endc":
+                current = None
+            elif current == "control":
+                continue
+            elif words[0] == ".subckt":
+                if len(words) < 2:
+                    raise NetlistError(f"{path}: .subckt without a name")
+                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+                current = words[1]
+                subcircuits[current] = (ports, [])
+            elif words[0] == ".ends":
+                current = None
+            elif current:
+                subcircuits[current][1].append(line)
+            else:
+                top.append(line)
+
+    for one in paths:
+        visit(one)
+    return subcircuits, top
+
+
+def _instance(line):
+    words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word]
+    if len(words) < 2:
+        raise NetlistError(f"unreadable instance: {line}")
+    return words[0], words[1:-1], words[-1]
+
+
+def bipolar_terminals(paths, top_instance="xdut"):
+    """[(instance path, collector node, emitter node)] of every npn13G2 inside the top instance.
+
+    Nodes carry ngspice's hierarchical names; a node on a port takes its parent's name.
+    """
+    subcircuits, top = read(paths)
+    lines = [line for line in top if line.split()[0] == top_instance]
+    if len(lines) != 1:
+        raise NetlistError(f"the deck has no single instance {top_instance}")
+    name, nodes, model = _instance(lines[0])
+    found = []
+    _walk(subcircuits, name, nodes, model, found)
+    if not found:
+        raise NetlistError(f"{top_instance} holds no npn13G2")
+    return found
+
+
+def _walk(subcircuits, path, nodes, model, found):
+    if model in BIPOLARS:
+        if len(nodes) < 3:
+            raise NetlistError(f"{path}: a bipolar needs collector, base and emitter")
+        found.append((path, _ground(nodes[0]), _ground(nodes[2])))
+        return
+    if model not in subcircuits:
+        return
+    ports, body = subcircuits[model]
+    if len(ports) != len(nodes):
+        raise NetlistError(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
+    mapping = dict(zip(ports, nodes))
+    for line in body:
+        if line[0] != "x":
+            continue
+        child, child_nodes, child_model = _instance(line)
+        named = [mapping.get(node) or (node if node in GROUND else f"{path}.{node}") for node in child_nodes]
+        _walk(subcircuits, f"{path}.{child}", named, child_model, found)
+
+
+def _ground(node):
+    return "0" if node in GROUND else node
+
+
+def probe_lines(paths, top_instance="xdut"):
+    nodes = sorted({node for _, collector, emitter in bipolar_terminals(paths, top_instance)
+                    for node in (collector, emitter) if node != "0"})
+    return [f".save v({node})" for node in nodes]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m sorrel.netlist DECK", file=sys.stderr)
+        return 2
+    try:
+        lines = probe_lines(argv)
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    print(f"* generated by python3 -m sorrel.netlist {argv[0]} (make probes), do not edit")
+    print("* collector and emitter of every npn13G2 in the ip, for the largest vce")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+import math
+
+import numpy
+import pytest
+
+from conftest import write_raw
+from sorrel import figures, post
+
+FIN = 11e9
+DECK = """* post test
+.subckt cell vcc vss a
+xq1 vcc a e1 vss npn13G2 Nx=1
+xq2 a a vss vss npn13G2 Nx=1
+.ends cell
+xdut vcc 0 node cell
+.end
+"""
+
+
+def run_folder(tmp_path, columns):
+    (tmp_path / "run.sp").write_text(DECK)
+    time = columns.pop("__time__")
+    write_raw(tmp_path / "waves.raw", ["time", *columns], [time, *columns.values()])
+    return tmp_path
+
+
+def lo_signals(time, lag_deg, i_amplitude, q_amplitude, settle=30e-9, frequency=FIN / 2):
+    phase = numpy.where(time < settle, math.radians(60) * (1 - time / settle), 0.0)
+    angle = 2 * math.pi * frequency * time + phase
+    i_signal = i_amplitude * numpy.cos(angle)
+    q_signal = q_amplitude * numpy.cos(angle - math.radians(lag_deg))
+    return {"i_p": 1.9 + i_signal / 2, "i_n": 1.9 - i_signal / 2, "q_p": 1.9 + q_signal / 2, "q_n": 1.9 - q_signal / 2}
+
+
+def test_lock_figures_of_known_signals(tmp_path, monkeypatch, capsys):
+    time = numpy.linspace(0, 110e-9, 330001)
+    columns = {"__time__": time, **lo_signals(time, 95.0, 0.4, 0.32)}
+    columns["vcc"] = numpy.minimum(time / 2e-9, 1.0) * 2.5
+    columns["xdut.e1"] = numpy.full(time.shape, 1.1)
+    columns["node"] = numpy.full(time.shape, 0.9)
+    folder = run_folder(tmp_path, columns)
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    assert post.main(["lock", "--dir", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["q_lag_deg"]) == pytest.approx(95.0, abs=0.05)
+    assert float(printed["swing_mvpp"]) == pytest.approx(640.0, abs=2)
+    assert float(printed["vce_max_v"]) == pytest.approx(2.5 - 1.1, abs=1e-6)
+    assert float(printed["drift_deg"]) < 0.05
+    assert float(printed["lock_time_ns"]) == pytest.approx(30 * (1 - 2 / 60) - 1.8, abs=0.6)
+
+
+def test_lock_without_input_frequency_fails(tmp_path, monkeypatch):
+    time = numpy.linspace(0, 110e-9, 1001)
+    columns = {"__time__": time, **lo_signals(time, 90.0, 0.4, 0.4), "vcc": numpy.full(time.shape, 2.5),
+               "xdut.e1": numpy.zeros(time.shape), "node": numpy.zeros(time.shape)}
+    folder = run_folder(tmp_path, columns)
+    monkeypatch.delenv("SIGNOFF_FIN", raising=False)
+    assert post.main(["lock", "--dir", str(folder)]) == 1
+
+
+def test_missing_waves_fail(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    assert post.main(["lock", "--dir", str(tmp_path)]) == 1
+
+
+def test_vce_picks_the_worst_device_in_both_orders(tmp_path):
+    time = numpy.linspace(0, 1e-9, 11)
+    for emitter, node, worst in ((0.2, 0.9, "xdut.xq1"), (1.8, 1.45, "xdut.xq2")):
+        columns = {"__time__": time, "vcc": numpy.full(11, 2.5), "xdut.e1": numpy.full(11, emitter), "node": numpy.full(11, node)}
+        folder = run_folder(tmp_path, columns)
+        data = post.waves.read(folder / "waves.raw")
+        value, device = post.vce_max(data, folder / "run.sp")
+        assert device == worst
+        assert value == pytest.approx(max(2.5 - emitter, node))
+
+
+def test_trim_figures_of_a_known_trim():
+    time = numpy.linspace(0, 140e-9, 560001)
+    per_code = 0.21
+    codes = (0, 1, 31, 32, 62, 63)
+    lag = numpy.full(time.shape, 90.0 + (0 - 32) * per_code)
+    for index, code in enumerate(codes[1:], start=1):
+        lag = numpy.where(time >= 50e-9 + index * 15e-9, 90.0 + (code - 32) * per_code, lag)
+    angle = 2 * math.pi * FIN / 2 * time
+    i_signal = 0.3 * numpy.cos(angle)
+    q_signal = 0.3 * numpy.cos(angle - numpy.radians(lag))
+    sweep = [code * 1.0 for code in range(64)]
+    sweep[40] += 0.4
+    columns = ["time", "i_p", "i_n", "q_p", "q_n", "fin", "dwell", "first_code_at"]
+    data = post.waves.Waves(columns, numpy.column_stack([time, i_signal, 0 * time, q_signal, 0 * time,
+                                                        time * 0 + FIN, time * 0 + 15e-9, time * 0 + 50e-9]))
+    found = post.trim_figures(data, post._schedule(data), sweep)
+    assert found["span_low_deg"] == pytest.approx(32 * per_code, abs=0.01)
+    assert found["span_high_deg"] == pytest.approx(31 * per_code, abs=0.01)
+    assert found["step_max_deg"] == pytest.approx(1.4 * per_code, rel=0.02)
+    assert found["amp_imbalance_db"] == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(post.PostError):
+        post.trim_figures(data, post._schedule(data), sweep[:63])
+
+
+def test_sweep_file_must_hold_every_code(tmp_path):
+    path = tmp_path / "dac_sweep.txt"
+    path.write_text("# code difference\n" + "\n".join(f"{code} {code * 1e-3}" for code in range(64)) + "\n")
+    assert post._sweep(path)[63] == pytest.approx(0.063)
+    path.write_text("\n".join(f"{code} {code * 1e-3}" for code in range(63)) + "\n")
+    with pytest.raises(post.PostError):
+        post._sweep(path)
+    path.write_text("0 abc\n")
+    with pytest.raises(post.PostError):
+        post._sweep(path)
+
+
+def test_ripple_spur_of_known_modulation():
+    time = numpy.linspace(0, 136e-9, 600001)
+    half = FIN / 2
+    carrier = numpy.cos(2 * math.pi * half * time)
+    sideband = 0.02 * numpy.cos(2 * math.pi * (half + 100e6) * time)
+    columns = ["time", "i_p", "i_n", "q_p", "q_n", "xdut.xdiv.ea", "xdut.xdiv.eb"]
+    tail = 0.45 + 0.009 * numpy.sign(numpy.sin(2 * math.pi * 100e6 * time))
+    data = post.waves.Waves(columns, numpy.column_stack([time, carrier, 0 * time, carrier + sideband, 0 * time, tail, tail]))
+    found = post.ripple_figures(data, FIN, post._tail_nodes(data))
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.2)
+    assert found["tail_ripple_a_pct"] == pytest.approx(4.0, abs=0.1)
+
+
+def cal_columns(time, lag_after, lag_before=97.0, code=45, cal_current=2e-3):
+    logic = 1.2
+    start_at, done_at = 72.05e-9, 215.05e-9
+    clock = numpy.where(((time - 5e-9) % 10e-9) < 5e-9, logic, 0.0)
+    lag = numpy.where(time < done_at, lag_before, lag_after)
+    angle = 2 * math.pi * FIN / 2 * time
+    i_signal = 0.4 * numpy.cos(angle)
+    q_signal = 0.4 * numpy.cos(angle - numpy.radians(lag))
+    calibrating = (time > start_at) & (time < done_at)
+    columns = {
+        "__time__": time, "i_p": i_signal, "i_n": 0 * time, "q_p": q_signal, "q_n": 0 * time,
+        "vcc": 0 * time + 2.5, "vcc_cal": 0 * time + 2.5, "vdd_cal": 0 * time + logic, "vdd_logic": 0 * time + logic,
+        "iref": 0 * time + 0.9, "i(vvcc)": 0 * time - 14e-3, "i(vvcc_cal)": numpy.where(calibrating, -cal_current, -0.2e-6),
+        "i(vvdd_cal)": numpy.where(calibrating, -50e-6, -0.1e-6), "i(vvdd_logic)": 0 * time - 1e-6, "i(viref)": 0 * time + 100e-6,
+        "clk": clock, "start": numpy.where(time > 70e-9, logic, 0.0), "done": numpy.where(time > done_at + 0.1e-9, logic, 0.0),
+        "fin": 0 * time + FIN, "xdut.e1": 0 * time + 1.2, "node": 0 * time + 0.9,
+    }
+    for bit in range(6):
+        columns[f"code{bit}"] = 0 * time + logic * ((code >> bit) & 1)
+    return columns
+
+
+def test_cal_figures_of_known_run(tmp_path, capsys):
+    time = numpy.linspace(0, 260e-9, 780001)
+    folder = run_folder(tmp_path, cal_columns(time, 90.5))
+    assert post.main(["cal", "--dir", str(folder)]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+    assert printed["cycles"] == 14
+    assert printed["irr_before_db"] == pytest.approx(figures.image_rejection_db(7.0, 1.0), abs=0.05)
+    assert printed["irr_after_db"] == pytest.approx(figures.image_rejection_db(0.5, 1.0), abs=0.2)
+    assert printed["power_mw"] == pytest.approx(14e-3 * 2.5 * 1e3 + 0.2e-6 * 2.5e3 + 0.1e-6 * 1.2e3 + 1.2e-3 + 0.09, rel=1e-3)
+    assert printed["pd_current_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert printed["code_after"] == 45
+    assert printed["vce_max_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_cal_without_done_fails(tmp_path):
+    time = numpy.linspace(0, 260e-9, 26001)
+    columns = cal_columns(time, 90.0)
+    columns["done"] = 0 * time
+    folder = run_folder(tmp_path, columns)
+    assert post.main(["cal", "--dir", str(folder)]) == 1
