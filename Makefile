@@ -2,7 +2,7 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl probes logic-bench reset-test test signoff check clean
+.PHONY: all sizing rtl probes lock-edges logic-bench reset-test test signoff check clean
 
 all: rtl
 
@@ -14,6 +14,15 @@ rtl: build/rtl/sorrel_cal_cosim.vvp
 build/rtl/sorrel_cal_cosim.vvp: rtl/sorrel_cal.sv benches/sorrel_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sorrel_cal_cosim -o $@ benches/sorrel_cal_cosim.sv rtl/sorrel_cal.sv
+
+lock-edges:
+	mkdir -p build/lock_edges
+	pids=""; for corner in tt slow fast; do for code in 0 63; do \
+	  $(PYTHON) -m sorrel.lock_sweep benches/blocks/divider_lock.sp --freerun benches/blocks/divider_freerun.sp \
+	    --corner $$corner --param code=$$code --out build/lock_edges/$${corner}_$$code \
+	    > build/lock_edges/$${corner}_$$code.txt & pids="$$pids $$!"; \
+	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -H "=" build/lock_edges/*.txt; exit $$status
 
 logic-bench: rtl/sorrel_cal.sv benches/logic/sorrel_cal_tb.sv
 	mkdir -p build/logic

@@ -1,18 +1,20 @@
-* supplies ramp up in 2 ns and down again at t_down, ripple on vcc where the bench asks for it
-vvcc vcc_ramp 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
-vripple vcc vcc_ramp dc 0 pulse({-ripple/2} {ripple/2} 0 100p 100p 4.9n 10n)
-vvcc_cal vcc_cal 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
-vvdd_cal vdd_cal 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
-vvdd_logic vdd_logic 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
+* supplies ramp up over t_ramp and down again from t_down, ripple on vcc where the bench asks for it
+* the ripple steps between 0 and +ripple above a ramp that stops ripple/2 short, so that vcc never goes
+* below 0 V, where the cold HBT models fail their first operating point
+vvcc vcc_ramp 0 dc 0 pwl(0 0 {t_ramp} {vdd - ripple/2} {t_down} {vdd - ripple/2} {t_down + t_ramp} 0)
+vripple vcc vcc_ramp dc 0 pulse(0 {ripple} 0 100p 100p 4.9n 10n)
+vvcc_cal vcc_cal 0 dc 0 pwl(0 0 {t_ramp} {vdd} {t_down} {vdd} {t_down + t_ramp} 0)
+vvdd_cal vdd_cal 0 dc 0 pwl(0 0 {t_ramp} {vdd_logic} {t_down} {vdd_logic} {t_down + t_ramp} 0)
+vvdd_logic vdd_logic 0 dc 0 pwl(0 0 {t_ramp} {vdd_logic} {t_down} {vdd_logic} {t_down + t_ramp} 0)
 
 * bench drivers have supplies of their own, so the ip's currents are measured alone
-vdrive drive 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
-vdrive_cal drive_cal 0 dc 0 pwl(0 0 2n {vdd_logic} {t_down} {vdd_logic} {t_down + 2n} 0)
-vgenerator generator 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
-vreceiver receiver 0 dc 0 pwl(0 0 2n {vdd} {t_down} {vdd} {t_down + 2n} 0)
+vdrive drive 0 dc 0 pwl(0 0 {t_ramp} {vdd_logic} {t_down} {vdd_logic} {t_down + t_ramp} 0)
+vdrive_cal drive_cal 0 dc 0 pwl(0 0 {t_ramp} {vdd_logic} {t_down} {vdd_logic} {t_down + t_ramp} 0)
+vgenerator generator 0 dc 0 pwl(0 0 {t_ramp} {vdd} {t_down} {vdd} {t_down + t_ramp} 0)
+vreceiver receiver 0 dc 0 pwl(0 0 {t_ramp} {vdd} {t_down} {vdd} {t_down + t_ramp} 0)
 
 * iref arrives as late and leaves as early as the port rule allows, when vcc passes 1.5 V
-.param t_iref_on={2n*1.5/vdd} t_iref_off={t_down + 2n*(1 - 1.5/vdd)}
+.param t_iref_on={t_ramp*1.5/vdd} t_iref_off={t_down + t_ramp*(1 - 1.5/vdd)}
 iiref generator iref_source dc 0 pwl(0 0 {t_iref_on} 0 {t_iref_on + 0.2n} 100u {t_iref_off} 100u {t_iref_off + 0.2n} 0)
 riref generator iref_source 1meg
 viref iref_source iref 0

@@ -1,5 +1,5 @@
 * sorrel-quad lock: LO path locked over the band at the trim extremes
-.param vdd=2.5 vdd_logic=1.2 fin=11e9 code=32 ripple=0 t_down=72n
+.param vdd=2.5 vdd_logic=1.2 fin=11e9 code=32 ripple=0 t_ramp=40n t_down=90n
 .csparam fin_hz = {fin}
 .csparam down_s = {t_down}
 .include $ROOT/benches/dut.spice
@@ -28,7 +28,7 @@ xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
 .control
 set filetype=binary
-tran 1p 76n 0 3p
+tran 1p 120n 0 3p
 let fin = time * 0 + fin_hz
 let supplies_down = time * 0 + down_s
 write waves.raw all fin supplies_down

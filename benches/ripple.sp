@@ -1,5 +1,5 @@
 * sorrel-quad ripple: 50 mVpp 100 MHz square ripple on vcc at code 32
-.param vdd=2.5 vdd_logic=1.2 fin=11e9 code=32 ripple=50m t_down=1
+.param vdd=2.5 vdd_logic=1.2 fin=11e9 code=32 ripple=50m t_ramp=40n t_down=1
 .csparam fin_hz = {fin}
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/quad_load.spice
@@ -22,11 +22,11 @@ xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
 .option method=trap reltol=1e-4
-.save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(xdut.xdiv.ea) v(xdut.xdiv.eb)
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(xdut.xdiv.sa) v(xdut.xdiv.sb) v(xdut.xdiv.sc)
 
 .control
 set filetype=binary
-tran 1p 105n 0 3p
+tran 1p 143n 0 3p
 let fin = time * 0 + fin_hz
 write waves.raw all fin
 .endc

@@ -1,6 +1,6 @@
 * sorrel-quad trim: phase at codes 0, 1, 31, 32, 62 and 63 at 11 GHz, and a DC sweep of every code
-.param vdd=2.5 vdd_logic=1.2 fin=11e9 ripple=0 t_down=1
-.param first=30n dwell=10n edge=100p
+.param vdd=2.5 vdd_logic=1.2 fin=11e9 ripple=0 t_ramp=40n t_down=1
+.param first=68n dwell=10n edge=100p
 .param t1={first + dwell} t2={first + 2*dwell} t3={first + 3*dwell} t4={first + 4*dwell} t5={first + 5*dwell}
 .csparam fin_hz = {fin}
 .csparam dwell_s = {dwell}
@@ -42,7 +42,7 @@ xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
 .option method=trap reltol=1e-4
-.save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc)
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(xdut.xdiv.sa) v(xdut.xdiv.sb)
 
 .control
 set filetype=binary
@@ -72,7 +72,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vbit4 dc = $&level4
   alter vbit5 dc = $&level5
   op
-  let difference = v(xdut.xdiv.ea) - v(xdut.xdiv.eb)
+  let difference = v(xdut.xdiv.sa) - v(xdut.xdiv.sb)
   echo "$code $&difference" >> dac_sweep.txt
   destroy
 end
@@ -93,7 +93,7 @@ alter vbit2 dc = 0
 alter vbit3 dc = 0
 alter vbit4 dc = 0
 alter vbit5 dc = 0
-tran 1p 90n 0 2p
+tran 1p 128n 0 2p
 let fin = time * 0 + fin_hz
 let dwell = time * 0 + dwell_s
 let first_code_at = time * 0 + first_s

@@ -61,7 +61,7 @@ names the bench figure or test that now covers the finding. Bench figures are pr
        needed is about three times the band.
      - blocking
      - Injection set for at least 25% one-sided lock range at every corner and trim extreme.
-     - ``python3 -m sorrel.lock_sweep`` (lock edges), ``lock.drift_deg`` at both band edges
+     - ``make lock-edges`` (lock edges, recorded in the datasheet), ``lock.drift_deg`` at both band edges
    * - Supply ripple reaches both tail bases through the input buffer's loads and a 72 MHz
        coupling corner, about -29 dBc of sideband.
      - blocking
@@ -97,8 +97,10 @@ A second reading of the plan against the specification added four cases.
    * - With a stuck comparator the two searches end at 0 and 63, their mean is 32, and the cal
        rows pass on a symmetric ring that needed no trim.
      - blocking
-     - The cal bench also runs with the receiver's I and Q wiring unequal, about 4 degrees either
-       way, and must start below 32 dB and end at or above it.
+     - The cal bench also runs with I advanced and Q delayed by about 2 degrees each, or the
+       reverse, by a resistive shunt on one pair of pins and a capacitive one on the other, and
+       must start below 32 dB and end at or above it. Either shunt alone also unbalanced the
+       amplitudes (1.1 dB for 60 fF, 0.54 dB for 715 ohm), which no phase trim can correct.
      - rows ``cal_unbalanced`` and ``cal_unbalanced_before``
    * - With vcc up and iref absent, the ring's tail transistors see at least 2.1 V.
      - blocking

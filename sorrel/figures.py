@@ -142,6 +142,18 @@ def peak_to_peak(time, values, start, stop):
     return float(values[inside].max() - values[inside].min())
 
 
+def smoothed_peak_to_peak(time, values, period, start, stop, points_per_period=64):
+    """Peak-to-peak of the signal averaged over a sliding window of one period, which removes every
+    component at that period and its harmonics (the LO in a tail) and keeps slower ones (supply ripple)."""
+    time, values = _window(time, values, start, stop)
+    count = math.floor((stop - start) / period * points_per_period)
+    if count < 2 * points_per_period:
+        raise FigureError("the window holds fewer than two periods")
+    grid = start + numpy.arange(count) * period / points_per_period
+    averaged = numpy.convolve(numpy.interp(grid, time, values), numpy.ones(points_per_period) / points_per_period, mode="valid")
+    return float(averaged.max() - averaged.min())
+
+
 def worst_swing(time, signals, start, stop):
     """The smallest peak-to-peak swing among the signals, with its index."""
     swings = [peak_to_peak(time, values, start, stop) for values in signals]

@@ -1,8 +1,8 @@
 """Largest collector-emitter voltage of every npn13G2, by block and mode, from cal bench runs.
 
 python3 -m sorrel.headroom RUN_FOLDER [RUN_FOLDER ...] prints an RST table. Each folder is a run of the cal
-bench (run.sp and waves.raw); the modes are the supply ramp, calibration (start to done) and power-down
-(from 10 ns after done to the end).
+bench (run.sp and waves.raw). The modes are power-up (from the supply ramp until start), calibration (start
+to done) and power-down of the detector and comparator (from 10 ns after done to the end).
 """
 
 import argparse
@@ -20,8 +20,8 @@ def device_table(folder):
     folder = Path(folder)
     data = waves.read(folder / "waves.raw")
     windows = _cal_windows(data)
-    calibration = (figures.crossing(data.time, data["start"], float(data["vdd_logic"].max()) / 2), windows["idle"][0] - 10e-9)
-    modes = {"ramp": (0.0, 10e-9), "calibration": calibration, "power-down": windows["idle"]}
+    start = figures.crossing(data.time, data["start"], float(data["vdd_logic"].max()) / 2)
+    modes = {"ramp": (0.0, start), "calibration": (start, windows["idle"][0] - 10e-9), "power-down": windows["idle"]}
     zero = numpy.zeros_like(data.time)
     rows = []
     for path, collector, emitter in netlist.bipolar_terminals([folder / "run.sp"]):
@@ -58,13 +58,14 @@ def main(argv=None):
         for folder in args.folders:
             blocks = by_block(device_table(folder))
             print(f"\n{Path(folder).name}\n")
-            print("=================  ==========  ===========  ==========")
-            print("Block              Ramp (V)    Cal (V)      Off (V)")
-            print("=================  ==========  ===========  ==========")
+            rule = "=================  ===================  ===================  ==================="
+            print(rule)
+            print("Block              Power-up (V)         Calibration (V)      Power-down (V)")
+            print(rule)
             for block in sorted(blocks):
-                cells = [f"{blocks[block][mode][0]:.3f}" for mode in ("ramp", "calibration", "power-down")]
-                print(f"{block:<17}  {cells[0]:<10}  {cells[1]:<11}  {cells[2]:<10}")
-            print("=================  ==========  ===========  ==========")
+                cells = [f"{blocks[block][mode][0]:.3f} {blocks[block][mode][1]}" for mode in ("ramp", "calibration", "power-down")]
+                print(f"{block:<17}  {cells[0]:<19}  {cells[1]:<19}  {cells[2]:<19}")
+            print(rule)
             worst = max(value for entry in blocks.values() for value, _ in entry.values())
             if not math.isfinite(worst):
                 raise PostError("a Vce is not finite")

@@ -38,14 +38,18 @@ class Search:
         self.deck, self.corner, self.overrides = deck, corner, list(overrides)
         self.folder, self.drift_limit = Path(folder), drift_limit
         self.points = []
+        self.failures = 0
 
     def locked(self, fin):
+        """A point that fails or prints no drift_deg counts as unlocked and as a failure of the sweep."""
         folder = self.folder / f"fin_{fin / 1e9:.4f}"
         try:
             found = simulate(self.deck, self.corner, self.overrides + [("fin", f"{fin:.6g}")], folder)
         except RuntimeError as error:
-            print(f"  fin {fin / 1e9:.4f} GHz failed, taken as unlocked: {error}", flush=True)
+            print(f"  fin {fin / 1e9:.4f} GHz failed: {error}", flush=True)
             found = {}
+        if "drift_deg" not in found:
+            self.failures += 1
         drift = found.get("drift_deg", float("inf"))
         state = drift < self.drift_limit
         self.points.append((fin, drift, state))
@@ -95,9 +99,9 @@ def main(argv=None):
     sides = {"low": -1, "high": 1}
     if args.side != "both":
         sides = {args.side: sides[args.side]}
+    searches = {name: Search(args.deck, corner, overrides, folder / name, args.drift) for name in sides}
     with ThreadPoolExecutor(2) as pool:
-        found = {name: pool.submit(Search(args.deck, corner, overrides, folder / name, args.drift).edge,
-                                   2 * f0, 2 * f0 * (1 + sign * args.span), args.steps)
+        found = {name: pool.submit(searches[name].edge, 2 * f0, 2 * f0 * (1 + sign * args.span), args.steps)
                  for name, sign in sides.items()}
         edges = {name: future.result() for name, future in found.items()}
 
@@ -109,6 +113,10 @@ def main(argv=None):
             continue
         print(f"lock_{name}_ghz = {edge / 2e9:.4f}")
         print(f"range_{name}_pct = {100 * sign * (edge / 2 / f0 - 1):.2f}")
+    failures = sum(search.failures for search in searches.values())
+    if failures:
+        print(f"lock_sweep: {failures} simulations failed, so an edge may lie closer than printed", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -67,20 +67,23 @@ def lock_figures(data, deck, fin):
         "q_lag_deg": figures.lag_deg(data.time, i_signal, q_signal, half, start, stop),
         "swing_mvpp": swing * 1e3,
         "vce_max_v": vce,
-        "lock_time_ns": (settled - supplies) * 1e9,
+        # locked before the supplies reach 90 % counts as no time at all
+        "lock_time_ns": max(settled - supplies, 0.0) * 1e9,
     }
 
 
 def ripple_figures(data, fin, tail_nodes):
+    """tail_nodes: {label: (emitter, common node)}; the drop between them is proportional to that tail's current."""
     stop = data.time[-1]
     start = stop - 8 / RIPPLE_HZ
     half = fin / 2
     spurs = [figures.sideband_dbc(data.time, differential(data, f"{name}_p", f"{name}_n"), half, RIPPLE_HZ, start, stop)
              for name in ("i", "q")]
     found = {"spur_dbc": max(spurs)}
-    for label, node in tail_nodes.items():
-        level = figures.mean_in(data.time, data[node], start, stop)
-        found[f"tail_ripple_{label}_pct"] = figures.peak_to_peak(data.time, data[node], start, stop) / level * 100
+    for label, (emitter, common) in tail_nodes.items():
+        drop = data[emitter] - data[common]
+        level = figures.mean_in(data.time, drop, start, stop)
+        found[f"tail_ripple_{label}_pct"] = figures.smoothed_peak_to_peak(data.time, drop, 1 / half, start, stop) / level * 100
     return found
 
 
@@ -200,10 +203,10 @@ TAIL_PREFIX = "xdut.xdiv."
 
 
 def _tail_nodes(data):
-    nodes = {label: TAIL_PREFIX + node for label, node in (("a", "ea"), ("b", "eb"))}
-    for node in nodes.values():
+    nodes = {label: (TAIL_PREFIX + emitter, TAIL_PREFIX + "sc") for label, emitter in (("a", "sa"), ("b", "sb"))}
+    for node in (node for pair in nodes.values() for node in pair):
         if node not in data:
-            raise PostError(f"the waveforms carry no tail emitter node {node}")
+            raise PostError(f"the waveforms carry no tail node {node}")
     return nodes
 
 

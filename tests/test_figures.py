@@ -120,3 +120,18 @@ def test_mean_of_a_square_wave():
     time = numpy.linspace(0, 10e-9, 100001)
     square = numpy.where((time % 2e-9) < 0.5e-9, 4.0, 0.0)
     assert figures.mean_in(time, square, 0, 10e-9) == pytest.approx(1.0, rel=2e-3)
+
+
+def test_smoothed_peak_to_peak_keeps_ripple_and_drops_the_carrier():
+    time = numpy.linspace(0, 100e-9, 400001)
+    ripple = 0.01 * numpy.sign(numpy.sin(2 * math.pi * 100e6 * time))
+    carrier = 0.2 * numpy.cos(2 * math.pi * 5.5e9 * time) + 0.1 * numpy.cos(2 * math.pi * 11e9 * time)
+    found = figures.smoothed_peak_to_peak(time, ripple + carrier, 1 / 5.5e9, 10e-9, 90e-9)
+    assert found == pytest.approx(0.02, rel=0.02)
+    assert figures.peak_to_peak(time, ripple + carrier, 10e-9, 90e-9) > 0.4
+
+
+def test_smoothed_peak_to_peak_needs_two_periods():
+    time = numpy.linspace(0, 1e-9, 1001)
+    with pytest.raises(figures.FigureError):
+        figures.smoothed_peak_to_peak(time, time * 0, 1e-9, 0, 1e-9)

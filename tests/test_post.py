@@ -32,16 +32,20 @@ def lo_signals(time, lag_deg, i_amplitude, q_amplitude, settle=30e-9, frequency=
     return {"i_p": 1.9 + i_signal / 2, "i_n": 1.9 - i_signal / 2, "q_p": 1.9 + q_signal / 2, "q_n": 1.9 - q_signal / 2}
 
 
-def test_lock_figures_of_known_signals(tmp_path, monkeypatch, capsys):
+def lock_printed(tmp_path, monkeypatch, capsys, signals, ramp):
     time = numpy.linspace(0, 110e-9, 330001)
-    columns = {"__time__": time, **lo_signals(time, 95.0, 0.4, 0.32)}
-    columns["vcc"] = numpy.minimum(time / 2e-9, 1.0) * 2.5
+    columns = {"__time__": time, **signals(time)}
+    columns["vcc"] = numpy.minimum(time / ramp, 1.0) * 2.5
     columns["xdut.e1"] = numpy.full(time.shape, 1.1)
     columns["node"] = numpy.full(time.shape, 0.9)
     folder = run_folder(tmp_path, columns)
     monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
     assert post.main(["lock", "--dir", str(folder)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
+def test_lock_figures_of_known_signals(tmp_path, monkeypatch, capsys):
+    printed = lock_printed(tmp_path, monkeypatch, capsys, lambda time: lo_signals(time, 95.0, 0.4, 0.32), 2e-9)
     assert float(printed["q_lag_deg"]) == pytest.approx(95.0, abs=0.05)
     assert float(printed["swing_mvpp"]) == pytest.approx(640.0, abs=2)
     assert float(printed["vce_max_v"]) == pytest.approx(2.5 - 1.1, abs=1e-6)
@@ -116,12 +120,16 @@ def test_ripple_spur_of_known_modulation():
     half = FIN / 2
     carrier = numpy.cos(2 * math.pi * half * time)
     sideband = 0.02 * numpy.cos(2 * math.pi * (half + 100e6) * time)
-    columns = ["time", "i_p", "i_n", "q_p", "q_n", "xdut.xdiv.ea", "xdut.xdiv.eb"]
-    tail = 0.45 + 0.009 * numpy.sign(numpy.sin(2 * math.pi * 100e6 * time))
-    data = post.waves.Waves(columns, numpy.column_stack([time, carrier, 0 * time, carrier + sideband, 0 * time, tail, tail]))
+    columns = ["time", "i_p", "i_n", "q_p", "q_n", "xdut.xdiv.sa", "xdut.xdiv.sb", "xdut.xdiv.sc"]
+    # the injected LO rides on the tails and must not count as ripple
+    injected = 0.1 * numpy.cos(2 * math.pi * FIN * time) + 0.03 * numpy.cos(2 * math.pi * half * time)
+    tail = 0.45 + 0.009 * numpy.sign(numpy.sin(2 * math.pi * 100e6 * time)) + injected
+    common = 0 * time + 0.2
+    data = post.waves.Waves(columns, numpy.column_stack([time, carrier, 0 * time, carrier + sideband, 0 * time, tail, tail + 0.1, common]))
     found = post.ripple_figures(data, FIN, post._tail_nodes(data))
     assert found["spur_dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.2)
-    assert found["tail_ripple_a_pct"] == pytest.approx(4.0, abs=0.1)
+    assert found["tail_ripple_a_pct"] == pytest.approx(0.018 / 0.25 * 100, rel=0.01)
+    assert found["tail_ripple_b_pct"] == pytest.approx(0.018 / 0.35 * 100, rel=0.01)
 
 
 def cal_columns(time, lag_after, lag_before=97.0, code=45, cal_current=2e-3):
@@ -166,3 +174,9 @@ def test_cal_without_done_fails(tmp_path):
     columns["done"] = 0 * time
     folder = run_folder(tmp_path, columns)
     assert post.main(["cal", "--dir", str(folder)]) == 1
+
+
+def test_lock_before_the_supplies_settle_counts_as_zero(tmp_path, monkeypatch, capsys):
+    signals = lambda time: lo_signals(time, 90.0, 0.4, 0.4, settle=5e-9)
+    printed = lock_printed(tmp_path, monkeypatch, capsys, signals, 40e-9)
+    assert float(printed["lock_time_ns"]) == 0.0

@@ -1,0 +1,48 @@
+import pytest
+
+from sorrel import lock_sweep
+
+
+class Threshold(lock_sweep.Search):
+    """Locks below a known input frequency, with no simulation."""
+
+    def __init__(self, edge):
+        super().__init__("deck.sp", None, (), "unused", 2.0)
+        self.true_edge = edge
+
+    def locked(self, fin):
+        state = fin <= self.true_edge
+        self.points.append((fin, 0.0 if state else 100.0, state))
+        return state
+
+
+def test_upper_edge_found_within_the_bisection_step():
+    search = Threshold(13.9e9)
+    found = search.edge(11e9, 16e9, 8)
+    assert found <= 13.9e9
+    assert 13.9e9 - found < 5e9 / 2 ** 8
+
+
+def test_lower_edge_found_from_above():
+    search = Threshold(-1)
+    search.locked = lambda fin: fin >= 7.3e9
+    found = search.edge(11e9, 6e9, 8)
+    assert found >= 7.3e9
+    assert found - 7.3e9 < 5e9 / 2 ** 8
+
+
+def test_outer_end_locked_gives_no_edge():
+    assert Threshold(20e9).edge(11e9, 16e9, 5) is None
+
+
+def test_figures_read_from_the_log():
+    log = "drift_deg = 1.250000e+00\nq_lag_deg = 9.1e+01\nnote = text\n"
+    assert lock_sweep.figures(log) == {"drift_deg": pytest.approx(1.25), "q_lag_deg": pytest.approx(91.0)}
+    assert lock_sweep.figures("garbled output") == {}
+
+
+def test_a_point_without_drift_counts_as_a_failure(monkeypatch):
+    monkeypatch.setattr(lock_sweep, "simulate", lambda *arguments: {"q_lag_deg": 90.0})
+    search = lock_sweep.Search("deck.sp", None, (), "unused", 2.0)
+    assert search.locked(11e9) is False
+    assert search.failures == 1
