@@ -30,13 +30,39 @@ comparator are then powered down.
 ## Results
 
 Every figure below is from the schematic netlists in `cells/` with estimated wire loads, simulated by
-`signoff run signoff/sorrel_quad.toml` in CI (RUN_NAME). No block is drawn yet, so there are no
+`signoff run signoff/sorrel_quad.toml` in the CI run of commit 2cd3bea
+(2026-12-20, 31 minutes on 8 cores). No block is drawn yet, so there are no
 figures from an extracted layout. The bench is the one that printed the figure, and the worst corner
 is given with the other two in parentheses where they differ.
 
-| Figure | Limit | Worst | Where | Bench | Status |
+| Row | Limit | Worst (others) | Where | Bench | Status |
 |---|---|---|---|---|---|
-ROWS
+| cal_tt | ≥ 32 dB | 74.8 dB | tt | cal | met |
+| cal_irr | ≥ 32 dB | 71.9 dB (tt 74.8, fast 77.9) | slow | cal | met |
+| cal_unbalanced | ≥ 32 dB | 37.5 dB (tt 41.8, fast 41.9) | slow, unbalance -1 | cal | met |
+| cal_unbalanced_before | ≤ 32 dB | 29.8 dB | fast, unbalance +1 | cal | met |
+| cal_cycles | ≤ 16 cycles | 14 | every corner | cal | met |
+| irr_before | reported | 72.0 dB (tt 73.4, fast 82.5) | slow | cal | stretch, reported |
+| irr_stretch | ≥ 40 dB | 71.9 dB | slow | cal | met (stretch) |
+| power | ≤ 40 mW | 38.7 mW | tt | cal | met |
+| powerdown | ≤ 1 uA | 0.034 uA | fast | cal | met |
+| vce | ≤ 1.5 V | 1.43 V (tt 1.38, slow 1.32) | fast | cal | met |
+| lock | ≤ 2 deg | 0.015 deg | tt, code 0, 11.65 GHz | lock | met |
+| quadrature | 0 to 180 deg | 81.3 to 98.7 deg | slow | lock | met |
+| swing | ≥ 300 mVpp | 481 mVpp (tt 539, slow 610) | fast, code 0, 10.3 GHz | lock | met |
+| startup | ≤ 50 ns | 9.4 ns | slow, code 0, 10.3 GHz | lock | met |
+| vce_band | ≤ 1.5 V | 1.43 V | fast, code 63, 10.3 GHz | lock | met |
+| trim_span_low | ≥ 6 deg | 3.99 deg (tt 6.57, slow 7.08) | fast | trim | missed, pending |
+| trim_span_high | ≥ 6 deg | 4.04 deg (tt 6.53, slow 7.02) | fast | trim | missed, pending |
+| trim_step | ≤ 0.25 deg | 0.322 deg (slow 0.297, fast 0.286) | tt | trim | missed, pending |
+| ripple | ≤ -35 dBc | -37.9 dBc (tt -38.2, fast -38.5) | slow, 10.3 GHz | ripple | met |
+| model_agree | ≤ 0.5 deg | not measured | | model | not built, pending |
+| mismatch_irr | ≥ 32 dB | not measured | | mismatch | not built, pending |
+| logic_bench | 0 failures | 0 | RTL | logic | met |
+| logic_reset | 0 unknown outputs | 0 | RTL | reset | met |
+| flow_setup | ≥ 0 ns | 5.93 ns | slow Liberty corner | flow | met |
+| flow_hold | ≥ 0 ns | 0.090 ns | fast Liberty corner | flow | met |
+| flow_route | 0 violations | 0 | routed | flow | met |
 
 Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints. The datasheet is `doc/datasheet.rst` and the design review `doc/design_review.rst`.
@@ -62,13 +88,25 @@ The tests and the whole sign-off, as CI runs them:
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs the pinned Python packages,
 checks that the tools are present and runs `make check`.
 
+CI took 31 minutes on 8 cores for commit 2cd3bea, almost all of it in `signoff run`. The benches and
+their time points in that run:
+
+| Bench | Runs | Time points a run | Simulated |
+|---|---|---|---|
+| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 40,151 | 120 ns, steps of at most 3 ps |
+| ripple | 6 (3 corners, 2 band edges) | 47,838 | 143 ns, 3 ps |
+| trim | 3 | 64,198 | 128 ns, 2 ps, after a DC sweep of the 64 codes |
+| cal | 9 (3 corners, unbalance 0, +1 and -1) | 76,462 to 93,280 | 248 ns, 4 ps, with the controller in Icarus |
+| logic, reset | 1 each | | Icarus |
+| flow | 1 | | OpenROAD, about 6 minutes |
+
 Other targets:
 
 | Target | Does |
 |---|---|
 | `make sizing` | gm/ID and fT tables of npn13G2, sg13_lv and sg13_hv from ngspice sweeps, into `build/sizing`, and their plots in `doc/img` |
 | `make probes` | regenerates `benches/vce_probes.inc`, the collector and emitter of every npn13G2, after a cell changes |
-| `make lock-edges` | bisects the input frequency to both lock edges of the LO path's block testbench at typical, slow and fast, codes 0 and 63 (about 30 minutes on 8 cores) |
+| `make lock-edges` | bisects the input frequency to both lock edges of the LO path's block testbench at typical, slow and fast, codes 0 and 63 (about 20 minutes on 8 cores) |
 | `make logic-bench`, `make reset-test` | the controller's self-checking testbench and reset test in Icarus |
 
 Each bench can also be run by hand, outside sign-off, with
