@@ -88,8 +88,10 @@ The tests and the whole sign-off, as CI runs them:
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs the pinned Python packages,
 checks that the tools are present and runs `make check`.
 
-CI took 31 minutes on 8 cores for commit 2cd3bea, almost all of it in `signoff run`. The benches and
-their time points in that run:
+CI took 31 minutes on 8 cores for commit 2cd3bea and 44 minutes for the commit after it, which changed
+only documents and gave the same figures, almost all of it in `signoff run`. The time varies with the
+machine's load, and the longer run came close to the 45 minutes that CI is allowed. The benches and their
+time points:
 
 | Bench | Runs | Time points a run | Simulated |
 |---|---|---|---|
