@@ -2,9 +2,9 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl probes lock-edges logic-bench reset-test test signoff check clean
+.PHONY: all layout sizing rtl probes lock-edges trim-sweep logic-bench reset-test test signoff check clean
 
-all: rtl
+all: rtl layout
 
 sizing:
 	$(PYTHON) -m sorrel.sizing --out build/sizing --plots doc/img
@@ -15,6 +15,9 @@ build/rtl/sorrel_cal_cosim.vvp: rtl/sorrel_cal.sv benches/sorrel_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sorrel_cal_cosim -o $@ benches/sorrel_cal_cosim.sv rtl/sorrel_cal.sv
 
+layout:
+	$(PYTHON) layout/core.py --out build/layout
+
 lock-edges:
 	mkdir -p build/lock_edges
 	pids=""; for corner in tt slow fast; do for code in 0 63; do \
@@ -23,6 +26,21 @@ lock-edges:
 	    > build/lock_edges/$${corner}_$$code.txt & pids="$$pids $$!"; \
 	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -H "=" build/lock_edges/*.txt; exit $$status
+
+.PHONY: crossed-corners
+crossed-corners:
+	$(PYTHON) -m sorrel.run --crossed --jobs 2 --out build/crossed \
+	  --table doc/records/crossed_corners.csv --summary doc/records/crossed_corners.md
+
+.PHONY: mismatch-record
+mismatch-record: rtl
+	$(PYTHON) records/mismatch.py --jobs 3 --out build/mismatch \
+	  --table doc/records/mismatch.csv --summary doc/records/mismatch.md
+
+trim-sweep:
+	mkdir -p doc/records
+	$(PYTHON) -m sorrel.trim_sweep --corner tt --codes all --jobs 8 --out build/trim_sweep/tt --csv doc/records/trim_sweep_tt.csv
+	$(PYTHON) -m sorrel.trim_sweep --corner fast --codes all --jobs 8 --out build/trim_sweep/fast --csv doc/records/trim_sweep_fast.csv
 
 logic-bench: rtl/sorrel_cal.sv benches/logic/sorrel_cal_tb.sv
 	mkdir -p build/logic

@@ -1,6 +1,6 @@
 * sorrel-quad cal: whole circuit calibrated by the controller at 11 GHz
 .param vdd=2.5 vdd_logic=1.2 fin=11e9 ripple=0 unbalance=0 t_ramp=40n t_down=1
-.param tstart=70n
+.param tstart=60n
 .csparam fin_hz = {fin}
 .include $ROOT/benches/dut.spice
 .include $ROOT/benches/quad_load.spice
@@ -17,13 +17,13 @@ xdut vcc vcc_cal vdd_cal vdd_logic 0 iref lo_in_p lo_in_n i_p i_n q_p q_n
 + code0 code1 code2 code3 code4 code5 det_en q_inv cmp_clk cmp_out sorrel_quad
 
 * receiver wiring, 10 fF a pin
-* unbalance = +1 delays Q by a 14 fF shunt on its pins and advances I by a 1.5 kohm shunt to ac ground on its
+* unbalance = +1 delays Q by a 16 fF shunt on its pins and advances I by a 1.3 kohm shunt to ac ground on its
 * pins, about 2 degrees each, and -1 does the reverse. Either shunt alone also lowers its side by about
-* 0.25 dB, so one of each keeps the amplitudes equal and leaves the loop a phase error of about 4 degrees
+* 0.3 dB, so one of each keeps the amplitudes equal and leaves the loop a phase error of about 4 degrees
 * that it can correct.
 .param cwire=10f
 .param resistive_i={unbalance > 0 ? 26u : 1u} resistive_q={unbalance < 0 ? 26u : 1u}
-.param capacitive_i={unbalance < 0 ? 3.02u : 1u} capacitive_q={unbalance > 0 ? 3.02u : 1u}
+.param capacitive_i={unbalance < 0 ? 3.28u : 1u} capacitive_q={unbalance > 0 ? 3.28u : 1u}
 xwire_ip i_p 0 cap_cmim w={sqrt(cwire/1.5e-15)*1u} l={sqrt(cwire/1.5e-15)*1u}
 xwire_in i_n 0 cap_cmim w={sqrt(cwire/1.5e-15)*1u} l={sqrt(cwire/1.5e-15)*1u}
 xwire_qp q_p 0 cap_cmim w={sqrt(cwire/1.5e-15)*1u} l={sqrt(cwire/1.5e-15)*1u}
@@ -32,10 +32,10 @@ xextra_ip i_p 0 cap_cmim w={capacitive_i} l={capacitive_i}
 xextra_in i_n 0 cap_cmim w={capacitive_i} l={capacitive_i}
 xextra_qp q_p 0 cap_cmim w={capacitive_q} l={capacitive_q}
 xextra_qn q_n 0 cap_cmim w={capacitive_q} l={capacitive_q}
-xshunt_ip i_p shunt_ip 0 rppd w=1u l=5.5u b=0
-xshunt_in i_n shunt_in 0 rppd w=1u l=5.5u b=0
-xshunt_qp q_p shunt_qp 0 rppd w=1u l=5.5u b=0
-xshunt_qn q_n shunt_qn 0 rppd w=1u l=5.5u b=0
+xshunt_ip i_p shunt_ip 0 rppd w=1u l=4.76u b=0
+xshunt_in i_n shunt_in 0 rppd w=1u l=4.76u b=0
+xshunt_qp q_p shunt_qp 0 rppd w=1u l=4.76u b=0
+xshunt_qn q_n shunt_qn 0 rppd w=1u l=4.76u b=0
 xblock_ip shunt_ip 0 cap_cmim w={resistive_i} l={resistive_i}
 xblock_in shunt_in 0 cap_cmim w={resistive_i} l={resistive_i}
 xblock_qp shunt_qp 0 cap_cmim w={resistive_q} l={resistive_q}
@@ -80,7 +80,7 @@ xcode5 code5 code5_bridge drive 0 sg13g2_buf_1
 
 .control
 set filetype=binary
-tran 1p 248n 0 4p
+tran 1p 237n 0 4p
 let fin = time * 0 + fin_hz
 write waves.raw all fin
 .endc

@@ -43,6 +43,7 @@ xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
 .option method=trap reltol=1e-4
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(xdut.xdiv.sa) v(xdut.xdiv.sb)
+.save v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n)
 
 .control
 set filetype=binary

@@ -18,6 +18,11 @@ xr5 vcc col_p vss rppd w=2u l=1.8u b=0 ; as xr4
 xq6 tail ib tail_e vss npn13G2 Nx=4 ; 1 mA, 0.25 mA per Nx
 xr6 tail_e vss vss rppd w=1u l=1.67u b=0 ; 470 ohm, 0.46 V, as xr3
 
+* harmonic filter
+* halves the third harmonic at the quad bases, so that a capacitive imbalance at the pins moves the
+* zero crossings and the fundamental alike and the detector nulls the same phase as the quads see
+xcf col_p col_n cap_cmim w=5.1u l=5.1u ; 40 fF across the 250 ohm loads, pole near 8 GHz
+
 * emitter followers
 xq7 vcc col_p fol_p vss npn13G2 Nx=2 ; Nx=2 at 0.5 mA per Nx, fT 250 GHz
 xq8 vcc col_n fol_n vss npn13G2 Nx=2 ; as xq7

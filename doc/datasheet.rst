@@ -79,9 +79,12 @@ Ports
 Operating conditions
 --------------------
 
-The supplies must rise and fall over at least 40 ns. iref must flow whenever vcc is above 1.5 V, during
-power-up and power-down, because the ring and buffer tails otherwise float and their npn13G2 exceed
-1.5 V collector to emitter. Calibration needs the LO input present and the divider locked, which takes
+The supplies must rise and fall over at least 40 ns, and may take any longer time. The lock and cal
+benches start from 40 ns ramps, and the powerup bench sweeps vcc quasi-statically from 0 V to the supply
+and back, where no npn13G2 exceeds 1.28 V at any corner. Ramps between those two ends, and a slow ramp
+with no LO input while the divider runs free, have not been simulated. iref must flow whenever vcc is
+above 1.5 V, during power-up and power-down, because the ring and buffer tails otherwise float and
+their npn13G2 exceed 1.5 V collector to emitter. It may also flow from lower vcc. Calibration needs the LO input present and the divider locked, which takes
 less than 50 ns after the supplies reach 90 %.
 
 Calibration

@@ -116,3 +116,101 @@ A second reading of the plan against the specification added four cases.
      - start is taken on its rising edge and must fall before another run. done falls at edge 0
        of each run.
      - ``logic.failures`` (start held high for 40 cycles past done)
+
+The first whole circuit was read again against the specification, with its sign-off figures, waveforms
+of its runs and a few runs that no bench makes. The cases below name the bench figure, record or note
+that now covers each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The phase moves 0.224, 0.207 and 0.125 degrees a code at slow, tt and fast, and the end steps
+       are 1.55 times the mean, a product near 2.8 against the 1.29 that the trim window allows.
+     - blocks the trim rows
+     - Measured variable by variable: the slope follows the npn13G2 speed (4.6 times over
+       temperature, 3.2 times over the HBT corners). Three changes were simulated and none met the
+       window, so the rows stay open with their figures.
+     - ``trim`` bench at every corner; doc/notes/trim_mechanism.rst; signoff/pending
+   * - The quads move the other way from the ring's own outputs, and the block testbench with
+       stand-in buffers shows the opposite sign of the whole circuit.
+     - misleads block-level trim design
+     - The quads follow the zero crossings of the ring outputs, whose third harmonic (0.22 of the
+       fundamental on the weaker stage) moves them against the fundamental. The buffers add no
+       amplitude-to-phase conversion of their own.
+     - ``trim.ring_error_code*_deg`` beside ``trim.error_code*_deg``; ``make trim-sweep`` (ring and
+       quad bases, settled, every code at tt and fast)
+   * - Codes 31 and 32 read within 0.04 degrees of each other at every corner.
+     - erodes trim_step and the search
+     - Not a settling artefact: the phase settles within 4 ns of each code step, and separate runs
+       per code agree. The middle of the curve is shallow because the ring pulls its outputs back
+       towards quadrature, and the carry itself moves about 50 fF of DAC capacitance from one tail
+       base feed to the other.
+     - ``trim.settling_deg``; ``make trim-sweep``; doc/notes/trim_mechanism.rst
+   * - With I and Q 4 degrees apart the loop ends 0.7 to 0.9 degrees from quadrature at tt and
+       1.2 to 1.5 at slow.
+     - blocks the stretch, erodes cal_irr
+     - The detector settles between the fundamental and the zero crossings of the LO, which a
+       capacitive imbalance moves apart. A 40 fF capacitor across each limiter's loads halves the
+       third harmonic at the quad bases.
+     - ``cal.phase_error_after_deg`` with unbalance +1 and -1 at every corner;
+       doc/notes/loop_residual.rst
+   * - The stretch row is met where the loop has nothing to do, since the symmetric schematic gives
+       72 to 78 dB at code 32.
+     - misleading report
+     - The stretch is also judged with I and Q unbalanced.
+     - row ``irr_stretch_unbalanced``
+   * - A supply that rises over microseconds visits quasi-static states that no 40 ns ramp does.
+     - may block vce
+     - DC sweep of vcc from 0 to the supply and back, with iref from the lowest vcc that the pin
+       takes and from 1.5 V.
+     - row ``vce_quasi_static`` (``powerup.vce_max_v``)
+   * - CI took about an hour before the core was drawn.
+     - risks every landing
+     - The calibration starts 10 ns earlier with a 10 ns window before it. A lock run on the
+       extracted core takes 3.4 times the CPU time of the schematic, so the extracted core waits for
+       a layout with fewer devices.
+     - README bench table from the CI run; signoff/pending (lock_on_extracted_core)
+
+The trim DAC was then resized for matching, with a reference of its own for the fixed halves and two
+start-up kicks on its gate nodes. A reviewer who had no part in the change read it against the
+specification and ran the DAC's block testbenches at slow, fast and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The larger DAC settles more slowly after power-up (tail difference within a quarter LSB 19 ns
+       after the supplies at fast against 10 ns before), and the drawn core's own row, run from a 5 ns
+       ramp over 40 ns, read 1.86 degrees of drift against 2 at slow.
+     - erodes a margin
+     - The core row now ramps over 40 ns, the shortest ramp the datasheet allows, and runs 100 ns.
+     - row ``core_lock``; ``lock.lock_time_ns`` of the whole circuit at every corner
+   * - The fixed halves overshoot by 15 to 22 % at start-up while the vc kick undershoots, because
+       their reference cascode leaves saturation.
+     - cosmetic
+     - None. More tail current lowers the tails' Vce.
+     - ``lock.vce_max_v``, ``cal.vce_max_v``
+   * - The fixed reference's cascode has 0.16 V across it against 0.24 V of saturation voltage at
+       85 C.
+     - cosmetic
+     - None. The fixed tail moves by less than 0.5 % over temperature.
+     - DAC DC sweep of the trim bench
+   * - The DAC testbench's steering figure divides each bit's move by the DAC's own mean step, so a
+       loss common to every bit cannot fail it.
+     - verification gap
+     - Checked directly against each bit source's own current at ss_bcs_hot and 1.08 V logic:
+       every bit steers 99.990 %.
+     - open: the testbench figure is not yet changed
+   * - The note added the length terms of the 15 to 16 carry over 341 units instead of 85.
+     - cosmetic
+     - Corrected. The carry is 0.134 LSB at 3 sigma.
+     - doc/notes/trim_dac_matching.rst

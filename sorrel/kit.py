@@ -23,6 +23,79 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+VARIABLES = ("process", "res", "cap", "hbt", "temp", "vdd", "vdd_logic")
+
+
+def corner_variant(base, changes):
+    """A corner dict: the locked corner base with single model sections, temperature or supply changed."""
+    corner = dict(base)
+    corner["params"] = dict(base.get("params", {}))
+    for key, value in changes.items():
+        if key not in VARIABLES:
+            raise SystemExit(f"unknown corner variable {key}; use one of {', '.join(VARIABLES)}")
+        if key in ("temp", "vdd"):
+            corner[key] = float(value)
+        elif key == "vdd_logic":
+            corner["params"]["vdd_logic"] = float(value)
+        else:
+            corner[key] = value
+    return corner
+
+
+SECTIONS = {
+    "process": ("tt", "ss", "ff", "sf", "fs"),
+    "res": ("typ", "bcs", "wcs"),
+    "cap": ("typ", "bcs", "wcs"),
+    "hbt": ("typ", "bcs", "wcs"),
+}
+
+# crossings of the specified ranges that no locked corner visits, as changes to a locked corner
+CROSSINGS = {
+    "ss_cold_bcs": ("slow", {"res": "bcs", "cap": "bcs"}),
+    "ff_hot_low": ("fast", {"vdd": 2.375, "vdd_logic": 1.08}),
+    "ff_wcs": ("fast", {"res": "wcs", "cap": "wcs"}),
+    "ss_bcs_hot": ("slow", {"res": "bcs", "cap": "bcs", "temp": 85, "vdd": 2.625, "vdd_logic": 1.32}),
+}
+
+
+def parse_changes(items):
+    """{variable: value} from NAME=VALUE strings, as given to --set."""
+    changes = {}
+    for item in items:
+        key, equals, value = item.partition("=")
+        key, value = key.strip(), value.strip()
+        if not equals or not key or not value:
+            raise SystemExit(f"corner change {item!r} is not NAME=VALUE")
+        changes[key] = value
+    return changes
+
+
+def named_corner(name, changes=None):
+    """A locked corner or a crossing by name, with single variables changed on top of it."""
+    locked = corners()
+    if name in locked:
+        base = locked[name]
+    elif name in CROSSINGS:
+        base_name, crossing = CROSSINGS[name]
+        base = corner_variant(locked[base_name], crossing)
+    else:
+        known = ", ".join([*locked, *CROSSINGS])
+        raise SystemExit(f"no corner or crossing {name}; there are {known}")
+
+    changes = dict(changes or {})
+    for key, value in changes.items():
+        if key in SECTIONS and value not in SECTIONS[key]:
+            raise SystemExit(f"{key}={value} is no section of the kit; use one of {', '.join(SECTIONS[key])}")
+        if key in ("temp", "vdd", "vdd_logic"):
+            try:
+                float(value)
+            except ValueError:
+                raise SystemExit(f"{key}={value} is not a number") from None
+    corner = corner_variant(base, changes)
+    corner["name"] = "_".join([name, *(f"{key}-{value}" for key, value in changes.items())])
+    return corner
+
+
 def model_lines(corner):
     folder = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     process = corner["process"]
@@ -62,3 +135,18 @@ def run(deck, folder, timeout=3600):
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {folder}: {(bad or [f'exit code {done.returncode}'])[0]}")
     return log
+
+
+def provenance(folders, what="cells and block testbenches"):
+    """Commit of the tree, and which of the given folders differ from it, as a sentence for a record."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *folders], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.split("\n")
+    except (OSError, subprocess.CalledProcessError):
+        return "The commit of the cells is not known."
+    files = [line[3:] for line in changed if line.strip()]
+    if not files:
+        return f"The {what} are those of commit {commit}."
+    return f"The {what} are those of commit {commit}, with uncommitted changes in {', '.join(files)}."

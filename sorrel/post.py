@@ -1,4 +1,4 @@
-"""Figures of the lock, trim, ripple and cal benches, from the waveforms that a run wrote.
+"""Figures of the lock, trim, ripple, cal and powerup benches, from the waveforms that a run wrote.
 
 Run as the post script of a bench: python3 -m sorrel.post BENCH. It reads $SIGNOFF_DIR/waves.raw and the
 deck $SIGNOFF_DIR/run.sp, takes the input frequency from $SIGNOFF_FIN where the bench sweeps it, and prints
@@ -19,9 +19,13 @@ from .netlist import NetlistError
 from .waves import WaveError
 
 SETTLED_SPAN = 20e-9
+BEFORE_SPAN = 10e-9
 LOCK_TOLERANCE_DEG = 2.0
 RIPPLE_HZ = 100e6
 TRIM_CODES = (0, 1, 31, 32, 62, 63)
+# major carries of the DAC, and the measured codes whose phase slope each one is read against
+CARRIES = ((15, (1, 31)), (31, (31, 32)), (47, (32, 62)))
+RING_PREFIX = "xdut."
 
 
 class PostError(Exception):
@@ -40,14 +44,20 @@ def supplies_up(data, node="vcc", fraction=0.9):
     return time
 
 
-def vce_max(data, deck):
+def vce_columns(data, deck, scale):
+    """(bipolars, [(collector, emitter)] waveforms) of every npn13G2 in the deck's xdut."""
     pairs = netlist.bipolar_terminals([deck])
     missing = [node for _, collector, emitter in pairs for node in (collector, emitter) if node != "0" and node not in data]
     if missing:
         raise PostError(f"the run saved no vector {missing[0]}: regenerate benches/vce_probes.inc with make probes")
-    zero = numpy.zeros_like(data.time)
+    zero = numpy.zeros_like(scale)
     columns = [(zero if collector == "0" else data[collector], zero if emitter == "0" else data[emitter])
                for _, collector, emitter in pairs]
+    return pairs, columns
+
+
+def vce_max(data, deck):
+    pairs, columns = vce_columns(data, deck, data.time)
     value, index = figures.largest_difference(data.time, columns)
     return value, pairs[index][0]
 
@@ -88,21 +98,30 @@ def ripple_figures(data, fin, tail_nodes):
 
 
 def trim_figures(data, schedule, sweep):
-    """Phase error at each code of the schedule, and the step figure of the trim.
+    """Phase error at each code of the schedule, at the quad bases and at the ring, and the step figure.
 
     schedule holds (code, window start, window stop); sweep holds the tail-current difference of every
-    code from the DC sweep, in any unit proportional to current.
+    code from the DC sweep, in any unit proportional to current. The settling figure is the largest change
+    of the quad-base error between the two halves of any window, so that a step figure taken from
+    phases that were still moving shows.
     """
     if len(sweep) != 64:
         raise PostError(f"the DC sweep holds {len(sweep)} codes, not 64")
     i_signal = differential(data, "i_p", "i_n")
     q_signal = differential(data, "q_p", "q_n")
+    ring_i = differential(data, RING_PREFIX + "ri_p", RING_PREFIX + "ri_n")
+    ring_q = differential(data, RING_PREFIX + "rq_p", RING_PREFIX + "rq_n")
     frequency = data_frequency(data)
-    error, ratio = {}, {}
+    error, ratio, ring_error, settling = {}, {}, {}, []
     for code, start, stop in schedule:
         lag, ratio_db, _ = figures.quadrature(data.time, i_signal, q_signal, frequency, start, stop)
         error[code] = lag - 90.0
         ratio[code] = ratio_db
+        ring_error[code] = figures.lag_deg(data.time, ring_i, ring_q, frequency, start, stop) - 90.0
+        middle = (start + stop) / 2
+        halves = [figures.lag_deg(data.time, i_signal, q_signal, frequency, *window)
+                  for window in ((start, middle), (middle, stop))]
+        settling.append(abs(figures.wrap_deg(halves[1] - halves[0])))
     sweep = numpy.asarray(sweep, float)
     steps = numpy.abs(numpy.diff(sweep))
     codes = sorted(error)
@@ -119,12 +138,80 @@ def trim_figures(data, schedule, sweep):
         "step_max_deg": max(*measured, float(steps.max()) * max(slopes)),
         "amp_imbalance_db": max(abs(ratio[0]), abs(ratio[63])),
         "dac_step_ratio": float(steps.max() / steps.mean()),
+        "settling_deg": max(settling),
+        "ring_span_low_deg": ring_error[32] - ring_error[0],
+        "ring_span_high_deg": ring_error[63] - ring_error[32],
     }
     for code in codes:
         found[f"error_code{code}_deg"] = error[code]
+    for code in codes:
+        found[f"ring_error_code{code}_deg"] = ring_error[code]
     for low, high in zip(codes, codes[1:]):
         found[f"per_code_{low}_{high}_deg"] = (error[high] - error[low]) / (high - low)
+    found.update(carry_figures(sweep, error))
     return found
+
+
+def carry_figures(sweep, error):
+    """Each major carry's step in LSB of the DC sweep, and in degrees.
+
+    The LSB is the sweep's mean step from code 0 to 63, so a step of 1 is an ideal one whatever the sweep's
+    unit and sign. The 31 to 32 carry in degrees is measured; the others are their sweep step times the phase
+    slope between the two measured codes around them.
+    """
+    sweep = numpy.asarray(sweep, float)
+    lsb = (sweep[63] - sweep[0]) / 63
+    if lsb == 0:
+        raise PostError("the DC sweep gives the same current at codes 0 and 63")
+    found = {}
+    for low, (first, last) in CARRIES:
+        step = sweep[low + 1] - sweep[low]
+        found[f"dac_carry_{low}_{low + 1}_lsb"] = step / lsb
+        if (first, last) == (low, low + 1):
+            found[f"carry_{low}_{low + 1}_deg"] = error[last] - error[first]
+        else:
+            found[f"carry_{low}_{low + 1}_deg"] = step * (error[last] - error[first]) / (sweep[last] - sweep[first])
+    return found
+
+
+def sweep_scale(data):
+    """The swept variable of a DC sweep, which ngspice writes as the first vector."""
+    name = data.names[0]
+    if name == "time":
+        raise PostError("the waveforms are a transient, not a DC sweep")
+    scale = data[name]
+    if scale.size < 3 or numpy.any(numpy.diff(scale) <= 0):
+        raise PostError(f"the sweep variable {name} does not rise from point to point")
+    return scale
+
+
+def powerup_figures(data, deck, tolerance=1e-3):
+    """Largest Vce of any npn13G2 while vcc rises from 0 V to the supply and falls back.
+
+    Returns the figures and, for each way, (way, Vce, device, vcc at the peak).
+    """
+    scale = sweep_scale(data)
+    if "supply" not in data:
+        raise PostError("the sweep carries no vector supply")
+    supply = float(data["supply"][0])
+    if supply <= 0:
+        raise PostError(f"the sweep's supply is {supply:g} V")
+    vcc = data["vcc"]
+    top = int(numpy.argmax(vcc))
+    if abs(vcc[0]) > tolerance or abs(vcc[-1]) > tolerance or abs(vcc[top] - supply) > tolerance:
+        raise PostError(f"vcc runs {vcc[0]:.3g} V to {vcc[top]:.3g} V to {vcc[-1]:.3g} V, not 0 V to {supply:.3g} V and back")
+    pairs, columns = vce_columns(data, deck, scale)
+    found, peaks = {}, []
+    for way, start, stop in (("rising", 0, top), ("falling", top, scale.size - 1)):
+        value, index = figures.largest_difference(scale, columns, scale[start], scale[stop])
+        collector, emitter = columns[index]
+        peak = start + int(numpy.argmax((collector - emitter)[start:stop + 1]))
+        found[f"vce_max_{way}_v"] = value
+        peaks.append((way, value, pairs[index][0], float(vcc[peak])))
+    worst = max(peaks, key=lambda peak: peak[1])
+    found["vce_max_v"] = worst[1]
+    found["vce_max_vcc_v"] = worst[3]
+    return found, peaks
 
 
 def data_frequency(data):
@@ -172,7 +259,7 @@ def _environment_number(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("lock", "trim", "ripple", "cal"))
+    parser.add_argument("bench", choices=("lock", "trim", "ripple", "cal", "powerup"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
@@ -188,6 +275,10 @@ def main(argv=None):
         elif args.bench == "trim":
             schedule = _schedule(data)
             found = trim_figures(data, schedule, _sweep(folder / "dac_sweep.txt"))
+        elif args.bench == "powerup":
+            found, peaks = powerup_figures(data, deck)
+            for way, value, device, vcc in peaks:
+                print(f"post powerup: {way}, largest vce {value:.4f} V in {device} at vcc {vcc:.3f} V", file=sys.stderr)
         else:
             found = cal_figures(data, deck, _cal_windows(data))
     except (PostError, FigureError, WaveError, NetlistError, OSError) as error:
@@ -244,7 +335,7 @@ def _cal_windows(data):
     stop = data.time[-1]
     if stop - done < 30e-9:
         raise PostError("the run ends less than 30 ns after done")
-    return {"before": (start - SETTLED_SPAN, start), "after": (stop - SETTLED_SPAN, stop), "idle": (done + 10e-9, stop)}
+    return {"before": (start - BEFORE_SPAN, start), "after": (stop - SETTLED_SPAN, stop), "idle": (done + 10e-9, stop)}
 
 
 if __name__ == "__main__":

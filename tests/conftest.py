@@ -8,6 +8,17 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 
+# a cell of two npn13G2 for the Vce tests; xq1's emitter e1 is internal
+NPN_DECK = """* vce test
+.subckt cell vcc vss a
+xq1 vcc a e1 vss npn13G2 Nx=1
+xq2 a a vss vss npn13G2 Nx=1
+.ends cell
+xdut vcc 0 node cell
+.end
+"""
+
+
 def write_raw(path, names, columns, binary=True):
     """A raw file in ngspice's layout, for tests."""
     rows = len(columns[0])

@@ -3,18 +3,11 @@ import math
 import numpy
 import pytest
 
-from conftest import write_raw
+from conftest import NPN_DECK, write_raw
 from sorrel import figures, post
 
 FIN = 11e9
-DECK = """* post test
-.subckt cell vcc vss a
-xq1 vcc a e1 vss npn13G2 Nx=1
-xq2 a a vss vss npn13G2 Nx=1
-.ends cell
-xdut vcc 0 node cell
-.end
-"""
+DECK = NPN_DECK
 
 
 def run_folder(tmp_path, columns):
@@ -79,28 +72,99 @@ def test_vce_picks_the_worst_device_in_both_orders(tmp_path):
         assert value == pytest.approx(max(2.5 - emitter, node))
 
 
-def test_trim_figures_of_a_known_trim():
+def trim_waves(per_code, ring_per_code, drift_deg=0.0):
+    """Codes 0, 1, 31, 32, 62, 63 every 15 ns from 50 ns; drift_deg moves the phase across each window."""
     time = numpy.linspace(0, 140e-9, 560001)
-    per_code = 0.21
     codes = (0, 1, 31, 32, 62, 63)
     lag = numpy.full(time.shape, 90.0 + (0 - 32) * per_code)
+    ring_lag = numpy.full(time.shape, 90.0 + (0 - 32) * ring_per_code)
     for index, code in enumerate(codes[1:], start=1):
-        lag = numpy.where(time >= 50e-9 + index * 15e-9, 90.0 + (code - 32) * per_code, lag)
+        later = time >= 50e-9 + index * 15e-9
+        lag = numpy.where(later, 90.0 + (code - 32) * per_code, lag)
+        ring_lag = numpy.where(later, 90.0 + (code - 32) * ring_per_code, ring_lag)
+    lag = lag + drift_deg * ((time - 50e-9) % 15e-9) / 15e-9
     angle = 2 * math.pi * FIN / 2 * time
-    i_signal = 0.3 * numpy.cos(angle)
-    q_signal = 0.3 * numpy.cos(angle - numpy.radians(lag))
+    columns = {
+        "time": time, "i_p": 0.3 * numpy.cos(angle), "i_n": 0 * time,
+        "q_p": 0.3 * numpy.cos(angle - numpy.radians(lag)), "q_n": 0 * time,
+        "xdut.ri_p": 0.5 * numpy.cos(angle + 0.4), "xdut.ri_n": 0 * time,
+        "xdut.rq_p": 0.45 * numpy.cos(angle + 0.4 - numpy.radians(ring_lag)), "xdut.rq_n": 0 * time,
+        "fin": time * 0 + FIN, "dwell": time * 0 + 15e-9, "first_code_at": time * 0 + 50e-9,
+    }
+    return post.waves.Waves(list(columns), numpy.column_stack(list(columns.values())))
+
+
+def test_trim_figures_of_a_known_trim():
+    per_code = 0.21
+    data = trim_waves(per_code, -0.05)
     sweep = [code * 1.0 for code in range(64)]
     sweep[40] += 0.4
-    columns = ["time", "i_p", "i_n", "q_p", "q_n", "fin", "dwell", "first_code_at"]
-    data = post.waves.Waves(columns, numpy.column_stack([time, i_signal, 0 * time, q_signal, 0 * time,
-                                                        time * 0 + FIN, time * 0 + 15e-9, time * 0 + 50e-9]))
     found = post.trim_figures(data, post._schedule(data), sweep)
     assert found["span_low_deg"] == pytest.approx(32 * per_code, abs=0.01)
     assert found["span_high_deg"] == pytest.approx(31 * per_code, abs=0.01)
     assert found["step_max_deg"] == pytest.approx(1.4 * per_code, rel=0.02)
     assert found["amp_imbalance_db"] == pytest.approx(0.0, abs=0.01)
+    assert found["ring_span_low_deg"] == pytest.approx(-32 * 0.05, abs=0.01)
+    assert found["ring_error_code63_deg"] == pytest.approx(31 * 0.05 * -1, abs=0.01)
+    assert found["settling_deg"] < 0.01
     with pytest.raises(post.PostError):
         post.trim_figures(data, post._schedule(data), sweep[:63])
+
+
+def test_carry_steps_of_a_known_sweep():
+    # bit 4 half an LSB strong, bit 5 a quarter LSB weak: each carry in LSB of the 0 to 63 span
+    ideal = numpy.arange(64.0)
+    sweep = ideal + 0.5 * ((ideal.astype(int) >> 4) & 1) - 0.25 * ((ideal.astype(int) >> 5) & 1)
+    lsb = (sweep[63] - sweep[0]) / 63
+    error = {code: 0.2 * (code - 32) for code in (0, 1, 31, 32, 62, 63)}
+    found = post.carry_figures(sweep, error)
+    assert found["dac_carry_15_16_lsb"] == pytest.approx(1.5 / lsb)
+    assert found["dac_carry_31_32_lsb"] == pytest.approx((1 - 0.5 - 0.25) / lsb)
+    assert found["dac_carry_47_48_lsb"] == pytest.approx(1.5 / lsb)
+    assert found["carry_31_32_deg"] == pytest.approx(0.2)
+    assert found["carry_15_16_deg"] == pytest.approx(1.5 * 0.2 * 30 / (sweep[31] - sweep[1]))
+
+
+def test_carry_steps_do_not_depend_on_the_sweep_sign():
+    error = {code: 0.2 * (code - 32) for code in (0, 1, 31, 32, 62, 63)}
+    rising = post.carry_figures(numpy.arange(64.0), error)
+    falling = post.carry_figures(-2e-3 * numpy.arange(64.0), error)
+    for name in rising:
+        assert falling[name] == pytest.approx(rising[name])
+    assert rising["dac_carry_31_32_lsb"] == pytest.approx(1.0)
+    assert rising["carry_47_48_deg"] == pytest.approx(0.2)
+
+
+def test_carry_steps_of_a_flat_sweep_fail():
+    error = {code: 0.0 for code in (0, 1, 31, 32, 62, 63)}
+    with pytest.raises(post.PostError):
+        post.carry_figures(numpy.zeros(64), error)
+
+
+def test_trim_prints_the_carry_steps():
+    data = trim_waves(0.21, 0.0)
+    found = post.trim_figures(data, post._schedule(data), list(range(64)))
+    assert found["dac_carry_31_32_lsb"] == pytest.approx(1.0)
+    assert found["carry_31_32_deg"] == pytest.approx(0.21, abs=0.005)
+    assert found["carry_15_16_deg"] == pytest.approx(0.21, abs=0.005)
+
+
+def test_trim_settling_shows_a_moving_phase():
+    still_data = trim_waves(0.2, 0.0)
+    still = post.trim_figures(still_data, post._schedule(still_data), list(range(64)))
+    moving_data = trim_waves(0.2, 0.0, drift_deg=1.5)
+    moving = post.trim_figures(moving_data, post._schedule(moving_data), list(range(64)))
+    # a 1.5 degree drift over each 15 ns dwell moves 0.25 degree between the halves of the 5 ns window
+    assert moving["settling_deg"] == pytest.approx(0.25, rel=0.1)
+    assert still["settling_deg"] < 0.01
+
+
+def test_trim_needs_the_ring_outputs():
+    data = trim_waves(0.2, 0.0)
+    names = [name for name in data.names if name != "xdut.rq_n"]
+    reduced = post.waves.Waves(names, data.data[:, [data.names.index(name) for name in names]])
+    with pytest.raises(post.WaveError):
+        post.trim_figures(reduced, post._schedule(reduced), list(range(64)))
 
 
 def test_sweep_file_must_hold_every_code(tmp_path):

@@ -11,11 +11,11 @@
 
 .param vdd=2.5 vdd_logic=1.2
 .param fin=11e9 code=32 emf=0.4 tstop=120n
-.param tramp=30n ton={tramp*1.5/vdd}
+.param tramp=40n ton={tramp*1.5/vdd}
 .param fo={fin/2} tgrid={1/fo/128}
 .option method=gear reltol=1e-4
 
-* supplies, 30 ns ramp
+* supplies, 40 ns ramp, the shortest that the datasheet allows
 vcc vcc 0 pwl 0 0 {tramp} {vdd}
 vdl vdl 0 pwl 0 0 {tramp} {vdd_logic}
 

@@ -51,28 +51,37 @@ let sum = ia + ib
 let sum_min_ua = vecmin(sum)
 let sum_max_ua = vecmax(sum)
 
-* steps of itail_b between adjacent codes
-let step = ib[1,63] - ib[0,62]
-let lsb_ua = (ib[63] - ib[0])/63
+* steps of itail_a between adjacent codes, which rise with the code
+let step = ia[1,63] - ia[0,62]
+let lsb_ua = (ia[63] - ia[0])/63
 let step_min_ua = vecmin(step)
 let step_max_ua = vecmax(step)
-let dnl_max_lsb = max(vecmax(step), -vecmin(step))/lsb_ua - 1
+let dnl_max_lsb = vecmax(abs(step/lsb_ua - 1))
+let carry_15_16_lsb = step[15]/lsb_ua
+let carry_31_32_lsb = step[31]/lsb_ua
+let carry_47_48_lsb = step[47]/lsb_ua
+let sum_spread_pct = 100*(sum_max_ua - sum_min_ua)/mean(sum)
 
 * current each bit moves into itail_b, against its binary share of the full span
 let steer = vector(6)
-let steer[0] = (ib[1] - ib[0])/(1*lsb_ua)
-let steer[1] = (ib[2] - ib[0])/(2*lsb_ua)
-let steer[2] = (ib[4] - ib[0])/(4*lsb_ua)
-let steer[3] = (ib[8] - ib[0])/(8*lsb_ua)
-let steer[4] = (ib[16] - ib[0])/(16*lsb_ua)
-let steer[5] = (ib[32] - ib[0])/(32*lsb_ua)
+let steer[0] = (ia[1] - ia[0])/(1*lsb_ua)
+let steer[1] = (ia[2] - ia[0])/(2*lsb_ua)
+let steer[2] = (ia[4] - ia[0])/(4*lsb_ua)
+let steer[3] = (ia[8] - ia[0])/(8*lsb_ua)
+let steer[4] = (ia[16] - ia[0])/(16*lsb_ua)
+let steer[5] = (ia[32] - ia[0])/(32*lsb_ua)
 let steer_min_pct = 100*vecmin(steer)
 
 * mirror diode node range, the DAC's output compliance
 let node_min_v = min(vecmin(v(ta)), vecmin(v(tb)))
 let node_max_v = max(vecmax(v(ta)), vecmax(v(tb)))
 
+* headroom of bit 5's source and cascode, the widest of each
+let vsd_source_min_v = vecmin(v(vcc) - v(xdac.s5))
+let vsd_cascode_min_v = vecmin(v(xdac.s5) - v(xdac.c5))
+
 print itail_a_code0_ua itail_b_code0_ua itail_a_code32_ua itail_b_code32_ua itail_a_code63_ua itail_b_code63_ua
-print sum_min_ua sum_max_ua lsb_ua step_min_ua step_max_ua dnl_max_lsb steer_min_pct node_min_v node_max_v
+print sum_min_ua sum_max_ua sum_spread_pct lsb_ua step_min_ua step_max_ua dnl_max_lsb steer_min_pct
+print carry_15_16_lsb carry_31_32_lsb carry_47_48_lsb node_min_v node_max_v vsd_source_min_v vsd_cascode_min_v
 .endc
 .end

@@ -109,13 +109,18 @@ Other targets:
 | `make sizing` | gm/ID and fT tables of npn13G2, sg13_lv and sg13_hv from ngspice sweeps, into `build/sizing`, and their plots in `doc/img` |
 | `make probes` | regenerates `benches/vce_probes.inc`, the collector and emitter of every npn13G2, after a cell changes |
 | `make lock-edges` | bisects the input frequency to both lock edges of the LO path's block testbench at typical, slow and fast, codes 0 and 63 (about 20 minutes on 8 cores) |
+| `make trim-sweep` | settled phase error at the ring outputs and the quad bases, one run per code at tt and fast, into `doc/records/trim_sweep_*.csv` |
+| `make crossed-corners` | each block's testbench at the four crossings and the three locked corners, into `doc/records/crossed_corners.*` |
+| `make mismatch-record` | 10 fixed mismatch seeds at each corner: raw phase error, trim span, DAC carry steps and detector skew, then the cal bench on the three worst seeds, into `doc/records/mismatch.*` |
+| `make layout` | the drawn divider and trim DAC from `layout/core.py`, into `build/layout` (part of `make all`) |
 | `make logic-bench`, `make reset-test` | the controller's self-checking testbench and reset test in Icarus |
 
-Each bench can also be run by hand, outside sign-off, with
-`python3 -m sorrel.run benches/lock.sp --corner slow --param fin=11.65e9`, and its figures printed with
-`SIGNOFF_FIN=11.65e9 python3 -m sorrel.post lock --dir build/run/lock_slow`. `python3 -m sorrel.headroom`
-tabulates the largest Vce of each block from cal runs, and `python3 -m sorrel.plots cal` draws the
-calibration trace of the datasheet.
+Each sign-off bench runs by hand with `signoff sim`, for example
+`signoff sim signoff/sorrel_quad.toml lock --corner slow --at fin=11.65e9 --at code=0`. `python3 -m sorrel.run`
+runs the block testbenches of `benches/blocks`, which no configuration lists, at a locked corner, at one of
+the crossings of `sorrel.kit.CROSSINGS` or with single corner variables changed (`--set hbt=wcs`), and
+refuses a sign-off bench. `python3 -m sorrel.headroom` tabulates the largest Vce of each block from cal
+runs, and `python3 -m sorrel.plots cal` draws the calibration trace of the datasheet.
 
 ## Layout of the project
 
@@ -126,6 +131,8 @@ calibration trace of the datasheet.
 | `benches/` | the sign-off testbenches, the receiver's quad load model, the d_cosim wrapper, block testbenches in `blocks/` and logic testbenches in `logic/` |
 | `sorrel/` | the measurement package (figures from waveforms), the sizing sweeps and the hand runner |
 | `flow/` | the controller's OpenROAD configuration, constraints and flow script |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `layout/` | the gdstk script that draws the divider and trim DAC, and the script that draws its picture |
+| `signoff/` | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
+| `records/` | the configuration and script of the mismatch record |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the datasheet, the design review, design notes and plots |
+| `doc/` | the datasheet, the design review, design notes, records of runs too long for CI (`doc/records`) and plots |
