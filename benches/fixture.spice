@@ -2,7 +2,14 @@
 * the ripple steps between 0 and +ripple above a ramp that stops ripple/2 short, so that vcc never goes
 * below 0 V, where the cold HBT models fail their first operating point
 vvcc vcc_ramp 0 dc 0 pwl(0 0 {t_ramp} {vdd - ripple/2} {t_down} {vdd - ripple/2} {t_down + t_ramp} 0)
+* without ripple the source is a plain 0 V: the pulse's edges at every 5 ns, though of zero height, are time
+* points that the solver must hit, and the one 100 ps after the ramp's end stopped trapezoidal integration
+* with a time step too small at slow (doc/notes/ripple_breakpoints.rst)
+.if (ripple > 0)
 vripple vcc vcc_ramp dc 0 pulse(0 {ripple} 0 100p 100p 4.9n 10n)
+.else
+vripple vcc vcc_ramp dc 0
+.endif
 vvcc_cal vcc_cal 0 dc 0 pwl(0 0 {t_ramp} {vdd} {t_down} {vdd} {t_down + t_ramp} 0)
 vvdd_cal vdd_cal 0 dc 0 pwl(0 0 {t_ramp} {vdd_logic} {t_down} {vdd_logic} {t_down + t_ramp} 0)
 vvdd_logic vdd_logic 0 dc 0 pwl(0 0 {t_ramp} {vdd_logic} {t_down} {vdd_logic} {t_down + t_ramp} 0)

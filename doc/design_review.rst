@@ -208,8 +208,9 @@ specification and ran the DAC's block testbenches at slow, fast and the crossing
        loss common to every bit cannot fail it.
      - verification gap
      - Checked directly against each bit source's own current at ss_bcs_hot and 1.08 V logic:
-       every bit steers 99.990 %.
-     - open: the testbench figure is not yet changed
+       every bit steers 99.990 %. The testbench now divides each bit's move by its source's drain
+       current: 99.99 % at tt, slow and fast.
+     - ``trim_dac_dc.steer_min_pct`` (``make crossed-corners``)
    * - The note added the length terms of the 15 to 16 carry over 341 units instead of 85.
      - cosmetic
      - Corrected. The carry is 0.134 LSB at 3 sigma.

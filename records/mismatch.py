@@ -201,7 +201,12 @@ def write_csv(table, path):
 ORIGIN_FOLDERS = ("cells", "benches", "rtl", "sorrel")
 
 
-def write_summary(table, calls, path):
+LOOP_LEFT_OUT = ("The whole loop (the cal bench) was left out of this record (--no-loop): each of its nine calls "
+                 "simulates two samples of about 20 CPU-minutes each, so the column Loop reads 'not run' for every "
+                 "seed.")
+
+
+def write_summary(table, calls, path, loop=True):
     entries = [table[key] for key in sorted(table, key=lambda key: (CORNERS.index(key[0]), key[1]))]
     lines = [
         "# Mismatch record",
@@ -213,8 +218,9 @@ def write_summary(table, calls, path):
         "Each corner ran the same ten seeds, the two samples of `--seed 1` to `--seed 5`. The trim bench gives the "
         "phase error at the quad bases at codes 0, 32 and 63 and the DAC's carries from its DC sweep. The detector "
         "ran alone in its block testbench, so its mismatch draw is not the one of the detector inside the whole "
-        "circuit of the same seed. The whole loop (the cal bench, unbalance 0) ran on the three seeds with the "
-        "largest raw error at each corner, together with the other seed of each pair.",
+        "circuit of the same seed. " + ("The whole loop (the cal bench, unbalance 0) ran on the three seeds with "
+                                         "the largest raw error at each corner, together with the other seed of "
+                                         "each pair." if loop else LOOP_LEFT_OUT),
         "",
         "## Limits",
         "",
@@ -264,7 +270,7 @@ def chosen_seeds(table, corner):
     return [seed for _, seed in sorted(ranked, reverse=True)[:LOOP_SEEDS]]
 
 
-def record(folder, table_path, summary_path, jobs, fresh):
+def record(folder, table_path, summary_path, jobs, fresh, loop=True):
     table, calls = {}, {}
 
     def one(task):
@@ -294,6 +300,8 @@ def record(folder, table_path, summary_path, jobs, fresh):
         for (each, seed), entry in table.items():
             if each == corner:
                 entry["chosen"] = chosen
+    if not loop:
+        loops = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         outcomes = list(pool.map(one, loops))
     for (bench, corner, pair), found, reused, log in outcomes:
@@ -305,7 +313,7 @@ def record(folder, table_path, summary_path, jobs, fresh):
         entry["status"] = "failed run" if entry["notes"] else ("missed" if misses else "met")
         entry["note"] = "; ".join(entry["notes"] + misses)
     write_csv(table, table_path)
-    write_summary(table, calls, summary_path)
+    write_summary(table, calls, summary_path, loop)
     failed = sum(bool(entry["notes"]) for entry in table.values())
     missed = sum(entry["status"] == "missed" for entry in table.values())
     print(f"{len(table)} seeds, {failed} with a failed run, {missed} with a miss; written {table_path} and {summary_path}")
@@ -319,11 +327,13 @@ def main(argv=None):
     parser.add_argument("--summary", default="doc/records/mismatch.md")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--fresh", action="store_true", help="simulate again even where a finished call holds")
+    parser.add_argument("--no-loop", action="store_true",
+                        help="leave out the cal bench runs; the summary then says that the loop was not run")
     args = parser.parse_args(argv)
-    if not 1 <= args.jobs <= 3:
-        parser.error("--jobs must be 1 to 3, to keep to three cores")
+    if not 1 <= args.jobs <= 8:
+        parser.error("--jobs must be 1 to 8, one core a call")
     try:
-        return record(args.out, args.table, args.summary, args.jobs, args.fresh)
+        return record(args.out, args.table, args.summary, args.jobs, args.fresh, not args.no_loop)
     except RecordError as error:
         print(f"mismatch record: {error}", file=sys.stderr)
         return 1

@@ -82,3 +82,13 @@ def test_a_sample_without_figures_is_a_failed_run():
     assert table["tt", 20001]["notes"] == []
     assert table["tt", 20002]["notes"] == ["sampled_trim run failed (ngspice: timestep too small)"]
     assert math.isnan(table["tt", 20002]["raw_error_deg"])
+
+
+@pytest.mark.parametrize("loop", [True, False])
+def test_summary_says_whether_the_loop_ran(tmp_path, loop):
+    entry = good_seed(status="met", note="")
+    path = tmp_path / "summary.md"
+    mismatch.write_summary({("tt", 10001): entry}, {("sampled_trim", "tt", 1): False}, path, loop)
+    text = path.read_text()
+    assert ("was left out of this record" in text) is not loop
+    assert "| tt | 10001 |" in text and "not run" in text

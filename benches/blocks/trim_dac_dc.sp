@@ -35,6 +35,8 @@ vma da ta 0
 vmb db tb 0
 xdiv vcc 0 0 0 ta tb i_p i_n q_p q_n divider
 
+* each bit source's own drain current, against which its steering is judged
+.save all @n.xdac.xms0.nsg13_hv_pmos[ids] @n.xdac.xms1.nsg13_hv_pmos[ids] @n.xdac.xms2.nsg13_hv_pmos[ids] @n.xdac.xms3.nsg13_hv_pmos[ids] @n.xdac.xms4.nsg13_hv_pmos[ids] @n.xdac.xms5.nsg13_hv_pmos[ids]
 .dc vcode 0 63 1
 
 .control
@@ -62,14 +64,21 @@ let carry_31_32_lsb = step[31]/lsb_ua
 let carry_47_48_lsb = step[47]/lsb_ua
 let sum_spread_pct = 100*(sum_max_ua - sum_min_ua)/mean(sum)
 
-* current each bit moves into itail_b, against its binary share of the full span
+* current each bit moves into itail_a, against the bit source's own drain current at that code, so that a loss
+* common to every bit (leaking switches, a starved cascode) fails it as well as one of a single bit
 let steer = vector(6)
-let steer[0] = (ia[1] - ia[0])/(1*lsb_ua)
-let steer[1] = (ia[2] - ia[0])/(2*lsb_ua)
-let steer[2] = (ia[4] - ia[0])/(4*lsb_ua)
-let steer[3] = (ia[8] - ia[0])/(8*lsb_ua)
-let steer[4] = (ia[16] - ia[0])/(16*lsb_ua)
-let steer[5] = (ia[32] - ia[0])/(32*lsb_ua)
+let isrc0 = @n.xdac.xms0.nsg13_hv_pmos[ids]
+let steer[0] = (ia[1] - ia[0])/(1e6*abs(isrc0[1]))
+let isrc1 = @n.xdac.xms1.nsg13_hv_pmos[ids]
+let steer[1] = (ia[2] - ia[0])/(1e6*abs(isrc1[2]))
+let isrc2 = @n.xdac.xms2.nsg13_hv_pmos[ids]
+let steer[2] = (ia[4] - ia[0])/(1e6*abs(isrc2[4]))
+let isrc3 = @n.xdac.xms3.nsg13_hv_pmos[ids]
+let steer[3] = (ia[8] - ia[0])/(1e6*abs(isrc3[8]))
+let isrc4 = @n.xdac.xms4.nsg13_hv_pmos[ids]
+let steer[4] = (ia[16] - ia[0])/(1e6*abs(isrc4[16]))
+let isrc5 = @n.xdac.xms5.nsg13_hv_pmos[ids]
+let steer[5] = (ia[32] - ia[0])/(1e6*abs(isrc5[32]))
 let steer_min_pct = 100*vecmin(steer)
 
 * mirror diode node range, the DAC's output compliance

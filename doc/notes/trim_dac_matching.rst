@@ -31,8 +31,9 @@ Sizing
 ------
 
 The step at the 31 to 32 carry is bit 5 less bits 0 to 4, so its area terms add over 63 units and its length
-terms over 32 units in one draw and sqrt(341) units in five. The 15 to 16 and 47 to 48 carries each see 31 units
-and sqrt(341) and 16 units in their length terms. The unit's gm/ID was taken at 3.125 uA and 0.5 V across it.
+terms over 32 units in one draw and sqrt(341) units in five. The 15 to 16 and 47 to 48 carries are bit 4 less bits 0 to
+3, so their area terms add over 31 units and their length terms over 16 units in one draw and sqrt(85) units in
+four. The unit's gm/ID was taken at 3.125 uA and 0.5 V across it.
 
 =======================  =========  =========  =========
 Figure                   tt         slow       fast
@@ -42,7 +43,7 @@ unit, area terms         0.65 %     0.72 %     0.60 %
 31 to 32, area terms     0.052 LSB  0.058 LSB  0.047 LSB
 31 to 32, dl             0.039 LSB  0.039 LSB  0.039 LSB
 31 to 32, 3 sigma        0.19 LSB   0.21 LSB   0.18 LSB
-15 to 16, 3 sigma        0.12 LSB   0.14 LSB   0.12 LSB
+15 to 16, 3 sigma        0.12 LSB   0.13 LSB   0.12 LSB
 =======================  =========  =========  =========
 
 The dw term adds 0.004 LSB. The former units of 1.5 um by 0.5 um ran at gm/ID 7.4 to 8.1 and give 1.4 LSB at
@@ -62,7 +63,7 @@ are 5 um by 1 um, the same W/L as before, so that ib charges the gates of its fi
 
 vp holds about 2 pF of gate, 2.5 pF with its extracted wiring, and its reference gives it a time constant of about
 7 ns. From the supply ramp it would take vp and vc 20 ns or more to slew to their values, which the row core_lock
-of the drawn core, a 5 ns ramp and a 40 ns run, does not allow. Each node therefore has a kick. A sense copy of the
+of the drawn core, then a 5 ns ramp and a 40 ns run, did not allow. Each node therefore has a kick. A sense copy of the
 node's devices (8 bit units on vp, one sixth of xmpc on vc) is compared with a sink on ib of about a quarter and
 three quarters of the sense current. The kick on vp is a mirror of the sink's excess, 30 times over and at most
 about 200 uA, so that it fades before vp reaches its value, because an undershoot of vp raises every bit's current.
@@ -82,7 +83,7 @@ mismatch.
 =======================================  ==========  ==========  ==========  ================================
 trim_dac_dc, DC sweep of the 64 codes    tt          slow        fast        Required
 =======================================  ==========  ==========  ==========  ================================
-steer_min_pct                            100.0       100.0       100.0       at least 99
+steer_min_pct                            99.99       99.99       99.99       at least 99
 sum of the outputs                       501.9 uA    497.4 uA    506.8 uA
 sum_spread_pct over the codes            0.0006      0.0017      0.0003      at most 1
 carry 31 to 32                           0.99985     0.99979     0.99988     one LSB
@@ -90,6 +91,11 @@ bit 5 source, least Vsd                  0.54 V      0.47 V      0.61 V
 bit 5 cascode, least Vsd                 0.43 V      0.30 V      0.55 V
 tail node range                          1.21-1.36   1.31-1.47   1.12-1.26
 =======================================  ==========  ==========  ==========  ================================
+
+=======================================  ==========  ==========  ==========
+
+steer_min_pct is each bit's move into itail_a over its own source's drain current, from runs after the
+testbench was changed to that measure; the other figures of the table are from the runs before.
 
 =======================================  ==========  ==========  ==========
 trim_dac_step, into a quarter LSB        tt          slow        fast
@@ -126,8 +132,9 @@ lie in the device rows under the arrays. The trim DAC is now 231.5 um by 384.2 u
 
 ``signoff run signoff/sorrel_core.toml`` passed DRC on both cells, LVS of trim_dac, the planted fault
 dac_unit_wrong_tail (its unit now lies in the fixed band) and the row core_lock, which drifted 0.049 deg at tt,
-1.857 deg at slow and 0.497 deg at fast against the limit of 2 deg. The slow corner is close to the limit, as it
-was before (1.47 deg), because the divider's own lock transient is still in the window there. LVS of the divider
+1.857 deg at slow and 0.497 deg at fast against the limit of 2 deg, from a 5 ns ramp over 40 ns. The slow corner
+was close to the limit, as it was before (1.47 deg), because the divider's own lock transient was still in the
+window there. With a 40 ns ramp over 100 ns, the CI run of commit 17a869f read 0.0018, 0.044 and 0.030 deg. LVS of the divider
 failed, because its schematic held the estimated wire loads cw_* at the time of the run.
 
 Mismatch record
