@@ -58,14 +58,8 @@ test:
 probes:
 	$(PYTHON) -m sorrel.netlist benches/lock.sp > benches/vce_probes.inc
 
-# The configurations run side by side, each with more runs than cores, so that the longest runs (the
-# nine cal runs) start early and the 8 cores stay busy to the end; each log is printed when both are done.
-SIGNOFF_JOBS ?= 16
 signoff: all
-	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
-	  signoff run $$config -j $(SIGNOFF_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all test signoff
 
