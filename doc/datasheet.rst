@@ -9,8 +9,9 @@ ring tails while their sum stays constant. At start-up the controller ``sorrel_c
 twice through a sum and difference detector and a StrongARM comparator, the second time with Q inverted at
 the detector, and sets the rounded mean of the two codes. The detector and comparator are then powered down.
 
-Every figure on this page is from the schematic with estimated wire loads. None is from an extracted
-layout yet, because the core is not drawn.
+Every figure on this page is from the schematic with estimated wire loads, except the row of the drawn
+core (divider and trim DAC alone, on their extracted netlists) in the section Drawn core. The benches of the
+whole circuit do not run on the extracted core yet.
 
 Ports
 -----
@@ -116,12 +117,12 @@ detector on or flips q_inv, which leaves 15 ns to settle.
 .. figure:: img/cal_tt.png
 
    Calibration at typical with I and Q moved about 4 degrees apart at the pins (cal bench, unbalance +1,
-   schematic, CI run of commit 2cd3bea). Drawn by ``python3 -m sorrel.plots cal`` from that run.
+   schematic, CI run of commit 5ae1c46). Drawn by ``python3 -m sorrel.plots cal`` from that run.
 
 Performance
 -----------
 
-The figures below are from the CI run of commit 2cd3bea (``signoff run signoff/sorrel_quad.toml``), on the
+The figures below are from the CI run of commit 5ae1c46 (``signoff run signoff/sorrel_quad.toml``), on the
 schematic netlists with estimated wire loads. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and
 fast is ff with 2.625 V and 85 C, with the kit's matching resistor, capacitor and HBT corners.
 
@@ -137,28 +138,34 @@ fast is ff with 2.625 V and 85 C, with the kit's matching resistor, capacitor an
      - Unit
    * - Image rejection at 5.5 GHz after calibration
      - at least 32
-     - 74.8
-     - 71.9
-     - 77.9
+     - 72.4
+     - 69.8
+     - 78.1
      - dB
    * - Image rejection before calibration
      - reported
-     - 73.4
-     - 72.0
-     - 82.5
+     - 71.5
+     - 67.7
+     - 76.6
      - dB
    * - Image rejection after calibration, I and Q 4 degrees apart, lower of both signs
-     - at least 32
-     - 41.8
-     - 37.5
-     - 41.9
+     - at least 32 (stretch 40)
+     - 47.3
+     - 50.0
+     - 39.8
      - dB
    * - Image rejection before calibration, I and Q 4 degrees apart, higher of both signs
      - at most 32
-     - 29.7
-     - 29.4
-     - 29.8
+     - 29.9
+     - 30.6
+     - 29.2
      - dB
+   * - Phase error after calibration, I and Q 4 degrees apart, larger of both signs
+     - 
+     - 0.30
+     - 0.36
+     - 0.33
+     - deg
    * - Calibration cycles, start to done
      - at most 16
      - 14
@@ -167,125 +174,143 @@ fast is ff with 2.625 V and 85 C, with the kit's matching resistor, capacitor an
      - cycles
    * - Power with calibration done
      - at most 40 at tt
-     - 38.7
-     - 37.5
-     - 41.0
+     - 39.0
+     - 37.7
+     - 41.4
      - mW
    * - Detector and comparator current after calibration
      - at most 1
-     - 0.009
+     - 0.010
      - 0.014
      - 0.034
      - uA
    * - Largest Vce, power-up through calibration
      - at most 1.5
-     - 1.38
-     - 1.32
-     - 1.43
+     - 1.35
+     - 1.31
+     - 1.44
      - V
    * - Largest Vce over the band and trim range, with power-down
      - at most 1.5
-     - 1.38
-     - 1.33
-     - 1.43
+     - 1.36
+     - 1.30
+     - 1.45
+     - V
+   * - Largest Vce, vcc swept slowly up and down, iref from 0 V or from 1.5 V
+     - at most 1.5
+     - 1.11
+     - 1.11
+     - 1.28
      - V
    * - Lock time after the supplies reach 90 %, worst of band and codes
      - at most 50
-     - 5.6
-     - 9.4
-     - 2.4
+     - 6.7
+     - 10.2
+     - 4.8
      - ns
    * - Phase drift over the last 20 ns, worst of band and codes
      - at most 2
-     - 0.015
-     - 0.014
-     - 0.014
+     - 0.010
+     - 0.018
+     - 0.006
      - deg
    * - I and Q swing at the quad load, smallest
      - at least 300
-     - 539
-     - 610
-     - 481
+     - 435
+     - 469
+     - 410
      - mVpp
    * - Phase error span below code 32
      - at least 6
-     - 6.57
+     - 6.59
      - 7.08
-     - 3.99
+     - 4.00
      - deg
    * - Phase error span above code 32
      - at least 6
-     - 6.53
-     - 7.02
+     - 6.54
+     - 7.01
      - 4.04
      - deg
    * - Largest step between adjacent codes
      - at most 0.25
-     - 0.322
-     - 0.297
-     - 0.286
+     - 0.325
+     - 0.302
+     - 0.285
      - deg
    * - Spur at 100 MHz offset, 50 mVpp ripple on vcc, worse band edge
      - at most -35
+     - -38.4
      - -38.2
-     - -37.9
-     - -38.5
+     - -38.6
      - dBc
 
-The trim span at fast and the code step at every corner miss the specification, and are listed as open
-in the project's pending list.
+The trim span at fast and the code step at every corner miss the specification, and the image rejection
+with I and Q unbalanced misses the 40 dB stretch at fast; all are listed as open in the project's pending
+list.
 
 Trim
 ----
 
-The trim bench steps the code through 0, 1, 31, 32, 62 and 63 at 11 GHz and reads the phase error of the
-output (lag of Q behind I less 90 degrees) after each step. The amplitude imbalance between I and Q stays
-below 0.12 dB at codes 0 and 63.
+The trim bench steps the code through 0, 1, 31, 32, 62 and 63 at 11 GHz and reads the phase error (lag of Q
+behind I less 90 degrees) over the last 5 ns of each 10 ns step, at the quad bases and at the ring's own
+outputs, with the DAC's currents from a DC sweep of all 64 codes in the same bench. Figures from the CI run
+of commit 5ae1c46, schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - tt (deg)
+     - tt, quad bases / ring (deg)
      - slow (deg)
      - fast (deg)
    * - 0
-     - -6.54
-     - -7.04
-     - -4.01
+     - -6.55 / +2.67
+     - -7.03 / +4.62
+     - -4.01 / +1.07
    * - 1
-     - -6.22
-     - -6.74
-     - -3.73
+     - -6.23 / +2.64
+     - -6.73 / +4.52
+     - -3.73 / +1.11
    * - 31
-     - -0.01
-     - -0.01
-     - 0.02
+     - -0.01 / +0.11
+     - -0.02 / +0.13
+     - +0.01 / +0.09
    * - 32
-     - 0.03
-     - 0.04
-     - -0.01
+     - +0.03 / -0.13
+     - +0.05 / -0.16
+     - -0.01 / -0.10
    * - 62
-     - 6.25
-     - 6.79
-     - 3.74
+     - +6.26 / -2.65
+     - +6.79 / -4.54
+     - +3.74 / -1.10
    * - 63
-     - 6.56
-     - 7.06
-     - 4.02
-   * - Mean step, codes 1 to 31
+     - +6.57 / -2.67
+     - +7.06 / -4.62
+     - +4.03 / -1.07
+   * - Mean step, codes 1 to 31, quad bases
      - 0.207
      - 0.224
      - 0.125
+   * - DAC step at the 31 to 32 carry (LSB)
+     - 0.9997
+     - 0.9997
+     - 0.9997
+   * - Largest change within a step's window (settling)
+     - 0.004
+     - 0.008
+     - 0.010
    * - Amplitude imbalance at codes 0 and 63 (dB)
-     - 0.058
-     - 0.036
-     - 0.112
+     - 0.063
+     - 0.037
+     - 0.117
 
+The quads follow the zero crossings of the ring's outputs, whose third harmonic moves them against the
+ring's fundamental, so the quad bases and the ring move in opposite directions (doc/notes/trim_mechanism.rst).
 The phase is steeper against the code at the ends of the range than at its middle, so the steps between
-codes 0 and 1 and between 62 and 63 are the largest, and the step from 31 to 32 is the smallest. The tail
-currents themselves follow the code to within 0.2 % of a step at every corner (DC sweep of all 64 codes in
-the same bench).
+codes 0 and 1 and between 62 and 63 are the largest, and the step from 31 to 32 is the smallest, although
+the DAC's own step there is one LSB within 0.03 %. The phase within each step's window moves by 0.01 degrees
+or less, so the step figures come from settled phases.
 
 Lock range
 ----------
@@ -297,7 +322,8 @@ point counts as locked when the phase of I against half the input drifts by less
 last 20 ns of a 120 ns run. The edges are given as the last locked input frequency, and the true edge
 lies less than one step (1.4 % of the free-running frequency) beyond it. Codes 0 and 63 gave the same
 edges at this resolution. The sweep was run on 2026-12-20 with the cells of commit 2cd3bea, on the
-schematic.
+schematic, and was not run again after the I/Q buffers gained their load capacitors and the trim DAC was
+resized. The lock rows of the performance table, at the band edges, are from the later cells.
 
 .. list-table::
    :header-rows: 1
@@ -329,10 +355,11 @@ The band of 10.3 to 11.65 GHz lies inside every range, with the least margin at 
 Headroom
 --------
 
-The largest collector-emitter voltage of each block, by mode, from the cal bench at slow and fast
-(``python3 -m sorrel.headroom`` on the runs of the CI run above). Power-up runs from the start of the supply
-ramp to start, calibration from start to done, and power-down of the detector and comparator from 10 ns
-after done to the end of the run. The device with the largest value follows each figure.
+The largest collector-emitter voltage of each block, by mode, from the cal bench at slow and fast with
+I and Q balanced (``python3 -m sorrel.headroom`` on the runs of the CI run of commit 5ae1c46, schematic).
+Power-up runs from the start of the supply ramp to start, calibration from start to done, and power-down
+of the detector and comparator from 10 ns after done to the end of the run. The device with the largest
+value follows each figure.
 
 .. list-table::
    :header-rows: 1
@@ -354,35 +381,79 @@ after done to the end of the run. The device with the largest value follows each
      - 0.94 xq2 / 1.27 xqt
    * - divider
      - slow / fast
-     - 1.32 xqa / 1.43 xqa
-     - 1.19 xq4 / 1.43 xqb
+     - 1.29 xqb / 1.44 xqb
+     - 1.19 xq4 / 1.42 xqb
      - 1.15 xq4 / 1.40 xqb
    * - iq_buffer (I)
      - slow / fast
-     - 1.25 xq8 / 1.38 xq10
-     - 1.22 xq7 / 1.38 xq9
-     - 1.22 xq7 / 1.38 xq10
+     - 1.22 xq7 / 1.39 xq10
+     - 1.19 xq8 / 1.39 xq9
+     - 1.19 xq8 / 1.39 xq9
    * - iq_buffer (Q)
      - slow / fast
-     - 1.25 xq8 / 1.38 xq10
-     - 1.22 xq8 / 1.38 xq9
-     - 1.22 xq7 / 1.38 xq9
+     - 1.22 xq7 / 1.39 xq10
+     - 1.19 xq7 / 1.39 xq9
+     - 1.19 xq8 / 1.39 xq10
    * - sumdiff_detector
      - slow / fast
      - 0.84 xq_ref / 0.69 xq_ref
-     - 1.32 xq_i4 / 1.38 xq_i4
+     - 1.31 xq_qn / 1.35 xq_i4
      - 0.83 xq_ref / 0.69 xq_ref
 
 The lock bench also ramps the supplies down, removing iref as vcc falls through 1.5 V, and its largest
 Vce over the band and trim range is in the performance table above.
 
+Drawn core
+----------
+
+``layout/core.py`` draws the divider and the trim DAC with the kit's npn13G2 cells and PCells: the ring
+mirrored about the I-Q axis, the load resistors as their three modelled segments, the tail mirrors and the
+DAC's units in common-centroid order inside rings of dummies, and I and Q routes of equal length
+(doc/notes/core_layout.rst). ``signoff run signoff/sorrel_core.toml`` in the CI run of commit 5ae1c46
+found no DRC errors in either cell, matched the trim DAC in LVS, and extracted both. The divider's LVS
+is open, because its schematic still holds the estimated wire loads that the whole circuit's benches use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 12 12 12 9
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Phase drift of I over the last 20 ns, 11 GHz, code 32, extracted netlists (row core_lock)
+     - at most 2
+     - 0.002
+     - 0.044
+     - 0.030
+     - deg
+   * - Area, divider / trim DAC
+     - 
+     - 27265 / 88961
+     - 
+     - 
+     - um2
+
+.. figure:: img/core_layout.png
+
+   The divider and the trim DAC as drawn by ``layout/core.py`` (``make layout``), drawn by
+   ``layout/picture.py``.
+
 Known limitations
 -----------------
 
-- Every figure is from the schematic. The divider and trim DAC are not drawn, and the lock rows are not
-  yet held on the extracted core.
+- The figures of the whole circuit are from the schematic. The divider and trim DAC are drawn and hold
+  their own lock row on their extracted netlists, but the whole circuit's rows are not yet held on the
+  extracted core.
 - The trim span at fast (about 4 degrees each side) and the largest code step (0.29 to 0.32 degrees)
   miss the specification.
 - The supplies must ramp over at least 40 ns. A faster ramp takes the divider tails above 1.5 V.
-- The Verilog-A model, its agreement with the transistors and the mismatch run are not built yet.
+- The Verilog-A model, its agreement with the transistors and the mismatch row are not built yet. A
+  partial mismatch record (doc/records/mismatch.md, 4 seeds at each corner, schematic) shows the trim
+  DAC's carries within 0.06 LSB of one LSB, but the detector's I-Q skew up to 6 degrees, which the
+  calibration does not cancel.
+- At the crossings ss_cold_bcs and ss_bcs_hot the input buffer injects 580 and 419 mVpp against its
+  600 mVpp budget (doc/records/crossed_corners.md); the lock range there was not run.
 - Noise is not characterised.

@@ -142,7 +142,7 @@ that now covers each of them.
      - The quads follow the zero crossings of the ring outputs, whose third harmonic (0.22 of the
        fundamental on the weaker stage) moves them against the fundamental. The buffers add no
        amplitude-to-phase conversion of their own.
-     - ``trim.ring_error_code*_deg`` beside ``trim.error_code*_deg``; ``make trim-sweep`` (ring and
+     - ``trim.ring_error_code*_deg`` beside ``trim.error_code*_deg``; ``make trim-sweep``, record not yet made (ring and
        quad bases, settled, every code at tt and fast)
    * - Codes 31 and 32 read within 0.04 degrees of each other at every corner.
      - erodes trim_step and the search
@@ -150,7 +150,8 @@ that now covers each of them.
        per code agree. The middle of the curve is shallow because the ring pulls its outputs back
        towards quadrature, and the carry itself moves about 50 fF of DAC capacitance from one tail
        base feed to the other.
-     - ``trim.settling_deg``; ``make trim-sweep``; doc/notes/trim_mechanism.rst
+     - ``trim.settling_deg``; doc/notes/trim_mechanism.rst; ``make trim-sweep``, whose record is not
+       yet made (signoff/pending, trim_sweep_record)
    * - With I and Q 4 degrees apart the loop ends 0.7 to 0.9 degrees from quadrature at tt and
        1.2 to 1.5 at slow.
      - blocks the stretch, erodes cal_irr
@@ -171,10 +172,35 @@ that now covers each of them.
      - row ``vce_quasi_static`` (``powerup.vce_max_v``)
    * - CI took about an hour before the core was drawn.
      - risks every landing
-     - The calibration starts 10 ns earlier with a 10 ns window before it. A lock run on the
-       extracted core takes 3.4 times the CPU time of the schematic, so the extracted core waits for
-       a layout with fewer devices.
-     - README bench table from the CI run; signoff/pending (lock_on_extracted_core)
+     - The calibration starts 10 ns earlier with a 10 ns window before it, and benches without ripple
+       no longer carry a zero-height ripple pulse, which cut a lock run from 6.1 to 4.4 CPU-minutes.
+       Running both configurations side by side with more runs than cores made every run slower and
+       was reverted. A lock run on the extracted core takes 3.4 times the CPU time of the schematic,
+       so the extracted core waits for a layout with fewer devices. CI still takes more than 60
+       minutes.
+     - README bench table from the CI run; doc/notes/ci_time.rst; signoff/pending (ci_time,
+       lock_on_extracted_core)
+   * - Nothing had been run with mismatch.
+     - may block trim_step and the loop
+     - ``make mismatch-record`` runs fixed seeds at each corner through the trim bench and the
+       detector's testbench with the kit's mismatch models, and the loop on the seeds with the largest
+       raw error.
+     - doc/records/mismatch.md (4 of 10 seeds a corner, no loop runs); signoff/pending
+       (mismatch_record_partial)
+   * - On the record's seeds the detector's I-Q skew in its block testbench is -3.0 to +6.0 degrees
+       against the architecture's 0.3, and the two-pass search cancels offset, not skew.
+     - may block cal_irr under mismatch
+     - None yet: the detector's pairs are not sized or drawn for matching, and the loop has not run
+       on these seeds to show what the skew does to the rejection.
+     - doc/records/mismatch.md; signoff/pending (mismatch_detector_skew)
+   * - On a few seeds the 31 to 32 carry of the former DAC ranged from 0.14 to 1.55 LSB, which alone
+       breaks trim_step at 0.2 degrees a code.
+     - blocks trim_step under mismatch
+     - Bit units of 2 um by 3 um, each bit one instance, a reference of their own, drawn in
+       common-centroid order: 0.19 LSB at 3 sigma on that carry by the kit's mismatch model.
+     - doc/notes/trim_dac_matching.rst; ``trim.dac_carry_*_lsb`` and ``trim.carry_*_deg``;
+       doc/records/mismatch.md: carries 0.944 to 1.055 LSB and carry phase steps at most 0.246
+       degrees on every seed, while the end steps of 0.29 to 0.35 degrees still miss trim_step
 
 The trim DAC was then resized for matching, with a reference of its own for the fixed halves and two
 start-up kicks on its gate nodes. A reviewer who had no part in the change read it against the

@@ -201,12 +201,23 @@ def write_csv(table, path):
 ORIGIN_FOLDERS = ("cells", "benches", "rtl", "sorrel")
 
 
+def seed_sentence(pairs):
+    """Which seeds each corner ran, and, when fewer than the record's ten, that the others were left out."""
+    pairs = sorted(set(pairs))
+    if pairs == list(PAIRS):
+        return "Each corner ran the same ten seeds, the two samples of `--seed 1` to `--seed 5`."
+    ran = ", ".join(f"`--seed {pair}`" for pair in pairs)
+    return (f"Each corner ran the same {2 * len(pairs)} seeds, the two samples of {ran}. The other "
+            f"{2 * (len(PAIRS) - len(pairs))} seeds of the record's ten were left out (--pairs), so this is a "
+            f"partial record.")
+
+
 LOOP_LEFT_OUT = ("The whole loop (the cal bench) was left out of this record (--no-loop): each of its nine calls "
                  "simulates two samples of about 20 CPU-minutes each, so the column Loop reads 'not run' for every "
                  "seed.")
 
 
-def write_summary(table, calls, path, loop=True):
+def write_summary(table, calls, path, loop=True, pairs=PAIRS):
     entries = [table[key] for key in sorted(table, key=lambda key: (CORNERS.index(key[0]), key[1]))]
     lines = [
         "# Mismatch record",
@@ -215,7 +226,7 @@ def write_summary(table, calls, path, loop=True):
         "netlists of cells/ with estimated wire loads, simulated by `signoff sim records/mismatch.toml` with the "
         f"kit's mismatch models. {kit.provenance(ORIGIN_FOLDERS, 'cells and benches')}",
         "",
-        "Each corner ran the same ten seeds, the two samples of `--seed 1` to `--seed 5`. The trim bench gives the "
+        seed_sentence(pairs) + " The trim bench gives the "
         "phase error at the quad bases at codes 0, 32 and 63 and the DAC's carries from its DC sweep. The detector "
         "ran alone in its block testbench, so its mismatch draw is not the one of the detector inside the whole "
         "circuit of the same seed. " + ("The whole loop (the cal bench, unbalance 0) ran on the three seeds with "
@@ -270,7 +281,7 @@ def chosen_seeds(table, corner):
     return [seed for _, seed in sorted(ranked, reverse=True)[:LOOP_SEEDS]]
 
 
-def record(folder, table_path, summary_path, jobs, fresh, loop=True):
+def record(folder, table_path, summary_path, jobs, fresh, loop=True, pairs=PAIRS):
     table, calls = {}, {}
 
     def one(task):
@@ -282,7 +293,7 @@ def record(folder, table_path, summary_path, jobs, fresh, loop=True):
         return task, found, reused, log
 
     tasks = [(bench, corner, pair) for bench in ("sampled_trim", "sampled_detector") for corner in CORNERS
-             for pair in PAIRS]
+             for pair in pairs]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         outcomes = list(pool.map(one, tasks))
     for (bench, corner, pair), found, reused, log in outcomes:
@@ -313,7 +324,7 @@ def record(folder, table_path, summary_path, jobs, fresh, loop=True):
         entry["status"] = "failed run" if entry["notes"] else ("missed" if misses else "met")
         entry["note"] = "; ".join(entry["notes"] + misses)
     write_csv(table, table_path)
-    write_summary(table, calls, summary_path, loop)
+    write_summary(table, calls, summary_path, loop, pairs)
     failed = sum(bool(entry["notes"]) for entry in table.values())
     missed = sum(entry["status"] == "missed" for entry in table.values())
     print(f"{len(table)} seeds, {failed} with a failed run, {missed} with a miss; written {table_path} and {summary_path}")
@@ -327,13 +338,16 @@ def main(argv=None):
     parser.add_argument("--summary", default="doc/records/mismatch.md")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--fresh", action="store_true", help="simulate again even where a finished call holds")
+    parser.add_argument("--pairs", type=int, nargs="+", default=list(PAIRS), choices=PAIRS,
+                        help="the --seed values to run, two samples each (default all five)")
     parser.add_argument("--no-loop", action="store_true",
                         help="leave out the cal bench runs; the summary then says that the loop was not run")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 8:
         parser.error("--jobs must be 1 to 8, one core a call")
     try:
-        return record(args.out, args.table, args.summary, args.jobs, args.fresh, not args.no_loop)
+        pairs = tuple(sorted(set(args.pairs)))
+        return record(args.out, args.table, args.summary, args.jobs, args.fresh, not args.no_loop, pairs)
     except RecordError as error:
         print(f"mismatch record: {error}", file=sys.stderr)
         return 1

@@ -92,3 +92,10 @@ def test_summary_says_whether_the_loop_ran(tmp_path, loop):
     text = path.read_text()
     assert ("was left out of this record" in text) is not loop
     assert "| tt | 10001 |" in text and "not run" in text
+
+
+def test_seed_sentence_names_a_partial_record():
+    assert "ten seeds" in mismatch.seed_sentence(mismatch.PAIRS)
+    partial = mismatch.seed_sentence((2, 1))
+    assert "4 seeds" in partial and "`--seed 1`, `--seed 2`" in partial
+    assert "6 seeds of the record's ten were left out" in partial

@@ -105,12 +105,13 @@ criterion, as the 4 ns at which strongarm_decision reads each decision.
 Results
 -------
 
-The record was made with the cells of the working tree at the time, which held changes to the trim DAC
-and the iq_buffer since commit 7ca50ba. Every run but one completed, and each deck of the record was
-simulated with one and the same version of every cell. The divider locked with Q lagging I by 89.86 to
-89.93 degrees at every corner, the comparator decided every input, every DAC bit steered its whole unit
-wherever the sweep ran, and the detector's skew stayed under 0.01 degrees. The cases below missed or
-failed.
+The record in doc/records is that of the cells and block testbenches of commit c34dfcd. A first record,
+made with the working tree before that commit, had the divider testbench on a 30 ns ramp and the former
+steering figure of the DAC testbench; its divider misses are kept in the table below. The record's last
+run reused 22 earlier runs of identical decks and simulated 27 in 10.1 minutes. Every run but one
+completed. The divider locked with Q lagging I by 89.86 to 89.93 degrees at every corner, the comparator
+decided every input, every DAC bit steered 99.989 % or more of its own source's current wherever the sweep
+ran, and the detector's skew stayed under 0.01 degrees. The cases below missed or failed.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +137,7 @@ failed.
        40.5 uA instead of 46.2, and the tail 2.46 mA instead of 3.16. With hbt=bcs at the same crossing the
        swing is 621 mVpp, and with vcc at 2.375 V it is 412 mVpp, so the HBT corner at high temperature
        causes the loss and the supply plays no part.
-   * - divider, largest Vce
+   * - divider, largest Vce (first record only)
      - fast, ff_wcs, ss_bcs_hot
      - 1.571, 1.568 and 1.525 V (at most 1.5)
      - The peak is on the tail transistors xqa and xqb at 30.2 to 30.3 ns, where the testbench's 30 ns
@@ -168,10 +169,10 @@ the tail and sink bases, so that the tail current no longer follows the gain of 
 loads or the tail current must then be sized at bcs resistors with wcs HBT, and the pair's headroom
 checked again at slow and ff_wcs, where the wcs loads drop the most.
 
-The divider's power-up peak comes from the testbench's 30 ns ramp, which is shorter than the 40 ns that
-the datasheet's operating conditions require, and on a 40 ns ramp it stays under 1.5 V at every corner
-that missed. Either the testbench ramps as the datasheet allows, or the DAC's tail references must settle
-before the ramp ends. The note on the supply ramp at power-up and power-down names the other way for a
+The divider's power-up peak came from the testbench's 30 ns ramp, which is shorter than the 40 ns that
+the datasheet's operating conditions require. The testbench now ramps over 40 ns, and the record reads
+1.448, 1.429 and 1.356 V at fast, ff_wcs and ss_bcs_hot. A faster ramp would need the DAC's tail
+references to settle before the ramp ends. The note on the supply ramp at power-up and power-down names the other way for a
 faster ramp, a keep-alive current in the ring tails that does not depend on the DAC.
 
 The DC sweep of trim_dac_dc needs a method that does not rely on the DC solver finding the ring's state

@@ -43,3 +43,58 @@ error at fast beyond the trim range (code 63, -0.72 degrees left), so they were 
 (unbalance +1 at code 0, -1 at code 62) and +0.07 at slow (unbalance +1), from 29.1 to 30.3 dB
 before calibration. At fast the rejection after calibration, 39.8 to 40.0 dB, is then set by the
 amplitude imbalance of 0.17 to 0.18 dB that the limiters leave at the ends of the code range.
+
+Sign-off figures
+----------------
+
+The cal bench with unbalance +1 and -1 in the CI run of commit 5ae1c46 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unbalance
+     - Final code
+     - Phase error after (deg)
+     - Rejection before / after (dB)
+     - Amplitude imbalance (dB)
+   * - tt
+     - +1
+     - 10
+     - +0.046
+     - 29.8 / 48.9
+     - +0.062
+   * - tt
+     - -1
+     - 52
+     - -0.299
+     - 29.9 / 47.3
+     - -0.060
+   * - slow
+     - +1
+     - 13
+     - +0.083
+     - 30.3 / 61.7
+     - +0.007
+   * - slow
+     - -1
+     - 49
+     - -0.359
+     - 30.6 / 50.0
+     - -0.007
+   * - fast
+     - +1
+     - 0
+     - +0.055
+     - 29.2 / 39.9
+     - +0.176
+   * - fast
+     - -1
+     - 62
+     - -0.334
+     - 29.2 / 39.8
+     - -0.170
+
+The residual is within two steps, 0.5 degrees, at every corner and sign. The unbalanced stretch row
+(irr_stretch_unbalanced, 40 dB) is met at tt and slow and missed at fast, where the amplitude imbalance
+of about 0.17 dB that the limiters leave at the ends of the code range sets the rejection.

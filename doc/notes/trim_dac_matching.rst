@@ -92,8 +92,6 @@ bit 5 cascode, least Vsd                 0.43 V      0.30 V      0.55 V
 tail node range                          1.21-1.36   1.31-1.47   1.12-1.26
 =======================================  ==========  ==========  ==========  ================================
 
-=======================================  ==========  ==========  ==========
-
 steer_min_pct is each bit's move into itail_a over its own source's drain current, from runs after the
 testbench was changed to that measure; the other figures of the table are from the runs before.
 
@@ -146,3 +144,14 @@ The record ``doc/records/mismatch.md`` holds the per-seed figures. ``make mismat
 so the whole loop runs on the pair that holds each chosen seed, and the other seed of the pair is recorded too.
 The trim, cal and detector benches of the record have names of their own in that configuration, so that the rows of
 the locked limits file do not run them again without mismatch.
+
+The record committed is partial: 4 of the 10 seeds at each corner (the two samples of ``--seed 1`` and
+``--seed 2``), with ``--pairs 1 2 --no-loop``, on the cells and benches of commit 17a869f. On those 12 seeds
+every carry step lies between 0.944 and 1.055 LSB (the 3 sigma estimate above is 0.19 LSB for the 31 to 32
+carry and 0.12 to 0.13 LSB for the others), and the phase steps at the carries are at most 0.246 degrees.
+The largest phase step of each seed, 0.29 to 0.35 degrees, is still the end step between codes 0 and 1 or
+62 and 63, as without mismatch, so trim_step stays missed for that reason and not for the DAC. The raw
+error at code 32 lies between -1.87 and +2.21 degrees, and the range leaves at least 1.05 degrees beyond it
+on each side, but the span on one side falls below 6 degrees on 9 of the 12 seeds (2.3 to 5.9 degrees,
+every seed at fast). The detector's I-Q skew in its block testbench, -3.0 to +6.0 degrees, misses the
+architecture's 0.3 degrees on every seed (signoff/pending, mismatch_detector_skew).

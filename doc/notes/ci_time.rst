@@ -1,0 +1,36 @@
+CI time
+=======
+
+The project keeps ``.ci/run`` at 60 minutes or less on 8 cores. It does not yet.
+
+Where the time goes
+-------------------
+
+``.ci/run`` on a clean clone of commit 17a869f took 68 minutes, 405 CPU-minutes, almost all of it in
+``signoff run``: sorrel_core about 10 minutes (three core_lock runs on the extracted core, so five cores
+idle), then sorrel_quad about 57 minutes. In sorrel_quad the nine cal runs take 16 to 24 minutes each and
+the six unbalanced ones start last, about 30 minutes in, so the run ends with a few cal runs alone on the
+machine. A processor-sharing estimate from the run times gives 54 minutes for sorrel_quad at 8 runs in
+flight and 49 minutes at best, for any order.
+
+Attempts
+--------
+
+1. The cal bench starts calibration 10 ns earlier, with a 10 ns window before it (kept, before 17a869f).
+2. The zero-height ripple pulse that every bench carried set a time point every 5 ns; without it a lock
+   run takes 4.4 CPU-minutes at tt against 6.1 (kept, doc/notes/ripple_breakpoints.rst).
+3. Both configurations side by side, each with 16 runs in flight, so that the cal runs start at once (commit
+   c34dfcd). With 19 ngspice runs on 8 cores each run took about 1.5 times its CPU time alone (a lock run at
+   tt 6.5 CPU-minutes against 4.4), so the whole took longer: after 40 minutes no cal run had ended. The
+   run was stopped and the change reverted.
+
+The CI run of commit 5ae1c46, with the configurations one after the other again, was green and took 95
+minutes, 472 CPU-minutes, while three to four runs of the mismatch record shared the machine. CPU time
+sampled from /proc: cal 20.9 to 27.4 minutes a run, lock 6.0 to 7.9, ripple 8.3 to 10.7, trim 12.1 to
+14.8, powerup 0.5 to 0.7, and the drawn core's three runs 9.6 to 11.2. The cal runs alone are 209
+CPU-minutes, about 26 minutes of the 8 cores.
+
+Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
+14 cycles, so a cal run cannot be shorter than about 230 ns), a larger time step in the cal runs checked
+against a tight reference, and a layout of the core with fewer devices before the extracted core joins the
+benches (doc/notes/core_layout.rst).

@@ -29,33 +29,37 @@ comparator are then powered down.
 
 ## Results
 
-Every figure below is from the schematic netlists in `cells/` with estimated wire loads, simulated by
-`signoff run signoff/sorrel_quad.toml` in the CI run of commit 2cd3bea
-(2026-12-20, 31 minutes on 8 cores). No block is drawn yet, so there are no
-figures from an extracted layout. The bench is the one that printed the figure, and the worst corner
-is given with the other two in parentheses where they differ.
+The figures of `sorrel_quad` below are from the schematic netlists in `cells/` with estimated wire
+loads, simulated by `signoff run signoff/sorrel_quad.toml` in the CI run of commit 5ae1c46
+(2026-12-20, 95 minutes on 8 cores). The divider and trim DAC are drawn (`layout/core.py`), and
+`signoff run signoff/sorrel_core.toml` holds them to DRC, LVS and the row core_lock on their extracted
+netlists, but the benches of `sorrel_quad` do not run on the extracted core yet (signoff/pending,
+lock_on_extracted_core). The bench is the one that printed the figure, and the worst corner is given
+with the other two in parentheses where they differ.
 
 | Row | Limit | Worst (others) | Where | Bench | Status |
 |---|---|---|---|---|---|
-| cal_tt | ≥ 32 dB | 74.8 dB | tt | cal | met |
-| cal_irr | ≥ 32 dB | 71.9 dB (tt 74.8, fast 77.9) | slow | cal | met |
-| cal_unbalanced | ≥ 32 dB | 37.5 dB (tt 41.8, fast 41.9) | slow, unbalance -1 | cal | met |
-| cal_unbalanced_before | ≤ 32 dB | 29.8 dB | fast, unbalance +1 | cal | met |
+| cal_tt | ≥ 32 dB | 72.4 dB | tt | cal | met |
+| cal_irr | ≥ 32 dB | 69.8 dB (tt 72.4, fast 78.1) | slow | cal | met |
+| cal_unbalanced | ≥ 32 dB | 39.8 dB (tt 47.3 and 48.9, slow 50.0 and 61.7, fast +1 39.9) | fast, unbalance -1 | cal | met |
+| cal_unbalanced_before | ≤ 32 dB | 30.6 dB | slow, unbalance -1 | cal | met |
 | cal_cycles | ≤ 16 cycles | 14 | every corner | cal | met |
-| irr_before | reported | 72.0 dB (tt 73.4, fast 82.5) | slow | cal | stretch, reported |
-| irr_stretch | ≥ 40 dB | 71.9 dB | slow | cal | met (stretch) |
-| power | ≤ 40 mW | 38.7 mW | tt | cal | met |
-| powerdown | ≤ 1 uA | 0.034 uA | fast | cal | met |
-| vce | ≤ 1.5 V | 1.43 V (tt 1.38, slow 1.32) | fast | cal | met |
-| lock | ≤ 2 deg | 0.015 deg | tt, code 0, 11.65 GHz | lock | met |
+| irr_before | reported | 67.7 dB (tt 71.5, fast 76.6) | slow | cal | stretch, reported |
+| irr_stretch | ≥ 40 dB | 69.8 dB (tt 72.4, fast 78.1) | slow | cal | met with I and Q balanced (stretch) |
+| irr_stretch_unbalanced | ≥ 40 dB | 39.8 dB (fast +1 39.9; tt and slow 47.3 or more) | fast, unbalance -1 | cal | missed at fast (stretch) |
+| power | ≤ 40 mW | 39.0 mW | tt | cal | met |
+| powerdown | ≤ 1 uA | 0.034 uA (tt 0.010, slow 0.014) | fast | cal | met |
+| vce | ≤ 1.5 V | 1.44 V (tt 1.35, slow 1.31) | fast | cal | met |
+| vce_quasi_static | ≤ 1.5 V | 1.28 V (tt 1.11, slow 1.11) | fast | powerup | met |
+| lock | ≤ 2 deg | 0.018 deg | slow, code 0, 10.3 GHz | lock | met |
 | quadrature | 0 to 180 deg | 81.3 to 98.7 deg | slow | lock | met |
-| swing | ≥ 300 mVpp | 481 mVpp (tt 539, slow 610) | fast, code 0, 10.3 GHz | lock | met |
-| startup | ≤ 50 ns | 9.4 ns | slow, code 0, 10.3 GHz | lock | met |
-| vce_band | ≤ 1.5 V | 1.43 V | fast, code 63, 10.3 GHz | lock | met |
-| trim_span_low | ≥ 6 deg | 3.99 deg (tt 6.57, slow 7.08) | fast | trim | missed, pending |
-| trim_span_high | ≥ 6 deg | 4.04 deg (tt 6.53, slow 7.02) | fast | trim | missed, pending |
-| trim_step | ≤ 0.25 deg | 0.322 deg (slow 0.297, fast 0.286) | tt | trim | missed, pending |
-| ripple | ≤ -35 dBc | -37.9 dBc (tt -38.2, fast -38.5) | slow, 10.3 GHz | ripple | met |
+| swing | ≥ 300 mVpp | 410 mVpp (tt 435, slow 469) | fast, codes 0 and 63, 11.65 GHz | lock | met |
+| startup | ≤ 50 ns | 10.2 ns (tt 6.7, fast 4.8) | slow, codes 0 and 32, 10.3 GHz | lock | met |
+| vce_band | ≤ 1.5 V | 1.45 V (tt 1.36, slow 1.30) | fast, codes 0 and 63, 11.65 GHz | lock | met |
+| trim_span_low | ≥ 6 deg | 4.00 deg (tt 6.59, slow 7.08) | fast | trim | missed, pending |
+| trim_span_high | ≥ 6 deg | 4.04 deg (tt 6.54, slow 7.01) | fast | trim | missed, pending |
+| trim_step | ≤ 0.25 deg | 0.325 deg (slow 0.302, fast 0.285) | tt | trim | missed, pending |
+| ripple | ≤ -35 dBc | -38.2 dBc (tt -38.4, fast -38.6) | slow, 10.3 GHz | ripple | met |
 | model_agree | ≤ 0.5 deg | not measured | | model | not built, pending |
 | mismatch_irr | ≥ 32 dB | not measured | | mismatch | not built, pending |
 | logic_bench | 0 failures | 0 | RTL | logic | met |
@@ -64,8 +68,30 @@ is given with the other two in parentheses where they differ.
 | flow_hold | ≥ 0 ns | 0.090 ns | fast Liberty corner | flow | met |
 | flow_route | 0 violations | 0 | routed | flow | met |
 
+Stretch rows gate nothing. irr_stretch judges the balanced case, where the loop has little to do, so
+the stretch is not called met on it alone: with I and Q 4 degrees apart (irr_stretch_unbalanced) the
+40 dB stretch is met at tt and slow and missed at fast, where the 0.17 dB amplitude imbalance that the
+limiters leave at the ends of the code range holds the rejection near 39.8 dB (signoff/pending,
+stretch_unbalanced_fast).
+
+| Row of `sorrel_core` | Limit | Worst (others) | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| core_lock | ≤ 2 deg | 0.044 deg (tt 0.002, fast 0.030) | slow | extracted divider and trim DAC | met |
+
+DRC of both cells has no errors and the trim DAC matches its schematic in LVS; the divider's LVS is open
+(signoff/pending), because its schematic still holds the estimated wire loads that `sorrel_quad`
+simulates. The planted layout fault `tests/faults/dac_unit_wrong_tail.patch` is caught.
+
+Two records are too long for CI. `doc/records/crossed_corners.md` holds every block testbench at the
+three locked corners and the four crossings of the specified ranges (cells of commit c34dfcd): the input
+buffer's injection misses its 600 mVpp budget at two crossings and the trim DAC's DC sweep does not
+converge at one. `doc/records/mismatch.md` is partial (4 of its 10 seeds a corner, no loop runs, cells of
+commit 17a869f): the DAC's carries stay within 0.06 LSB of one LSB, while the detector's I-Q skew reaches 6
+degrees against its 0.3 degree budget.
+
 Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
-prints. The datasheet is `doc/datasheet.rst` and the design review `doc/design_review.rst`.
+prints. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design
+notes, each failure with its cause and fix, are in `doc/notes/`.
 
 ## Running it
 
@@ -88,19 +114,23 @@ The tests and the whole sign-off, as CI runs them:
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs the pinned Python packages,
 checks that the tools are present and runs `make check`.
 
-CI took 31 minutes on 8 cores for commit 2cd3bea and 44 minutes for the commit after it, which changed
-only documents and gave the same figures, almost all of it in `signoff run`. The time varies with the
-machine's load, and the longer run came close to the 45 minutes that CI is allowed. The benches and their
-time points:
+CI took 95 minutes on 8 cores on a clean clone of commit 5ae1c46, while three to four runs of the
+mismatch record shared the machine, against the 60 minutes that the project keeps to; the CI run of commit
+17a869f, with record runs at the lowest priority beside it and a lock bench that took longer, took 68
+minutes and stopped three runs early (doc/notes/ripple_breakpoints.rst). Almost all of it is `signoff run`
+(doc/notes/ci_time.rst, signoff/pending). The benches, with the CPU time of each run sampled from /proc
+while that CI ran (a lock run at tt takes 4.4 CPU-minutes alone and 6 to 7 with the machine full):
 
-| Bench | Runs | Time points a run | Simulated |
-|---|---|---|---|
-| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 40,151 | 120 ns, steps of at most 3 ps |
-| ripple | 6 (3 corners, 2 band edges) | 47,838 | 143 ns, 3 ps |
-| trim | 3 | 64,198 | 128 ns, 2 ps, after a DC sweep of the 64 codes |
-| cal | 9 (3 corners, unbalance 0, +1 and -1) | 76,462 to 93,280 | 248 ns, 4 ps, with the controller in Icarus |
-| logic, reset | 1 each | | Icarus |
-| flow | 1 | | OpenROAD, about 6 minutes |
+| Bench | Runs | Time points a run | Simulated | CPU-minutes a run |
+|---|---|---|---|---|
+| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 40,031 to 40,148 | 120 ns, steps of at most 3 ps | 6.0 to 7.9 |
+| ripple | 6 (3 corners, 2 band edges) | 47,839 to 48,101 | 143 ns, 3 ps | 8.3 to 10.7 |
+| trim | 3 | 64,048 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 12.1 to 14.8 |
+| cal | 9 (3 corners, unbalance 0, +1 and -1) | 87,585 to 94,231 | 237 ns, 4 ps, with the controller in Icarus | 20.9 to 27.4 |
+| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 5,251 | DC sweep of vcc up and down | 0.5 to 0.7 |
+| core (sorrel_core) | 3 | 20,028 | 100 ns, 5 ps, on the extracted divider and trim DAC | 9.6 to 11.2 |
+| logic, reset | 1 each | | Icarus | |
+| flow | 1 | | OpenROAD | |
 
 Other targets:
 
@@ -111,7 +141,7 @@ Other targets:
 | `make lock-edges` | bisects the input frequency to both lock edges of the LO path's block testbench at typical, slow and fast, codes 0 and 63 (about 20 minutes on 8 cores) |
 | `make trim-sweep` | settled phase error at the ring outputs and the quad bases, one run per code at tt and fast, into `doc/records/trim_sweep_*.csv` |
 | `make crossed-corners` | each block's testbench at the four crossings and the three locked corners, into `doc/records/crossed_corners.*` |
-| `make mismatch-record` | 10 fixed mismatch seeds at each corner: raw phase error, trim span, DAC carry steps and detector skew, then the cal bench on the three worst seeds, into `doc/records/mismatch.*` |
+| `make mismatch-record` | 10 fixed mismatch seeds at each corner: raw phase error, trim span, DAC carry steps and detector skew, then the cal bench on the three worst seeds (`python3 records/mismatch.py --no-loop` leaves the cal runs out and says so), into `doc/records/mismatch.*` |
 | `make layout` | the drawn divider and trim DAC from `layout/core.py`, into `build/layout` (part of `make all`) |
 | `make logic-bench`, `make reset-test` | the controller's self-checking testbench and reset test in Icarus |
 
@@ -120,7 +150,8 @@ Each sign-off bench runs by hand with `signoff sim`, for example
 runs the block testbenches of `benches/blocks`, which no configuration lists, at a locked corner, at one of
 the crossings of `sorrel.kit.CROSSINGS` or with single corner variables changed (`--set hbt=wcs`), and
 refuses a sign-off bench. `python3 -m sorrel.headroom` tabulates the largest Vce of each block from cal
-runs, and `python3 -m sorrel.plots cal` draws the calibration trace of the datasheet.
+runs, `python3 -m sorrel.plots cal` draws the calibration trace of the datasheet and
+`python3 -m sorrel.plots trim PNG CSV ...` its phase-against-code curves from the trim sweep.
 
 ## Layout of the project
 
