@@ -79,7 +79,7 @@ def plot_trim(paths, path):
                   label=f"ring outputs, {corner}")
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set(xlabel="trim code", ylabel="phase error (deg)", xlim=(0, 63))
-    axes.set_title("settled phase error, one run per code, 11 GHz input, schematic", fontsize=9)
+    axes.set_title("settled phase error, one run per code, schematic", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
