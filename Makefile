@@ -2,9 +2,9 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout sizing rtl probes lock-edges trim-sweep logic-bench reset-test test signoff check clean
+.PHONY: all layout extracted sizing rtl probes lock-edges trim-sweep logic-bench reset-test test signoff check clean
 
-all: rtl layout
+all: rtl layout extracted
 
 sizing:
 	$(PYTHON) -m sorrel.sizing --out build/sizing --plots doc/img
@@ -17,6 +17,11 @@ build/rtl/sorrel_cal_cosim.vvp: rtl/sorrel_cal.sv benches/sorrel_cal_cosim.sv
 
 layout:
 	$(PYTHON) layout/core.py --out build/layout
+
+# signoff's extraction of the drawn core, with parallel units merged for the benches
+extracted: layout
+	signoff extract signoff/sorrel_core.toml divider trim_dac
+	$(PYTHON) layout/reduce.py build/extracted build/reduced divider trim_dac
 
 lock-edges:
 	mkdir -p build/lock_edges
@@ -33,7 +38,7 @@ crossed-corners:
 	  --table doc/records/crossed_corners.csv --summary doc/records/crossed_corners.md
 
 .PHONY: mismatch-record
-mismatch-record: rtl
+mismatch-record: rtl extracted
 	$(PYTHON) records/mismatch.py --jobs 3 --out build/mismatch \
 	  --table doc/records/mismatch.csv --summary doc/records/mismatch.md
 

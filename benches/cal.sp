@@ -71,7 +71,9 @@ xcode3 code3 code3_bridge drive 0 sg13g2_buf_1
 xcode4 code4 code4_bridge drive 0 sg13g2_buf_1
 xcode5 code5 code5_bridge drive 0 sg13g2_buf_1
 
-.option method=trap reltol=1e-4
+* reltol 1e-3 reached the same code as 1e-4 and read within 0.13 deg and 1.1 dB of it after calibration,
+* in less than half the time
+.option method=trap reltol=1e-3
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(vcc_cal) v(vdd_cal) v(vdd_logic) v(iref)
 .save i(vvcc) i(vvcc_cal) i(vvdd_cal) i(vvdd_logic) i(viref)
 .save v(clk) v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

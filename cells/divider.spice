@@ -25,19 +25,19 @@ xrl4c l4b q_n vss rppd w=16u l=4.859u b=0
 
 * delay lines, 1200 ohm in three segments
 * the two-stage ring only oscillates with a second pole in each stage, so each collector reaches the next bases through an rc line
-* their width at fixed resistance sets the free-running frequency, 5.49 GHz at typical
-xdip1 i_p dip1 vss rppd w=7.8u l=11.731u b=0
-xdip2 dip1 dip2 vss rppd w=7.8u l=11.731u b=0
-xdip3 dip2 di_p vss rppd w=7.8u l=11.731u b=0
-xdin1 i_n din1 vss rppd w=7.8u l=11.731u b=0
-xdin2 din1 din2 vss rppd w=7.8u l=11.731u b=0
-xdin3 din2 di_n vss rppd w=7.8u l=11.731u b=0
-xdqp1 q_p dqp1 vss rppd w=7.8u l=11.731u b=0
-xdqp2 dqp1 dqp2 vss rppd w=7.8u l=11.731u b=0
-xdqp3 dqp2 dq_p vss rppd w=7.8u l=11.731u b=0
-xdqn1 q_n dqn1 vss rppd w=7.8u l=11.731u b=0
-xdqn2 dqn1 dqn2 vss rppd w=7.8u l=11.731u b=0
-xdqn3 dqn2 dq_n vss rppd w=7.8u l=11.731u b=0
+* their width at fixed resistance sets the free-running frequency, 5.49 GHz at typical with the drawn wiring
+xdip1 i_p dip1 vss rppd w=6.2u l=9.325u b=0
+xdip2 dip1 dip2 vss rppd w=6.2u l=9.325u b=0
+xdip3 dip2 di_p vss rppd w=6.2u l=9.325u b=0
+xdin1 i_n din1 vss rppd w=6.2u l=9.325u b=0
+xdin2 din1 din2 vss rppd w=6.2u l=9.325u b=0
+xdin3 din2 di_n vss rppd w=6.2u l=9.325u b=0
+xdqp1 q_p dqp1 vss rppd w=6.2u l=9.325u b=0
+xdqp2 dqp1 dqp2 vss rppd w=6.2u l=9.325u b=0
+xdqp3 dqp2 dq_p vss rppd w=6.2u l=9.325u b=0
+xdqn1 q_n dqn1 vss rppd w=6.2u l=9.325u b=0
+xdqn2 dqn1 dqn2 vss rppd w=6.2u l=9.325u b=0
+xdqn3 dqn2 dq_n vss rppd w=6.2u l=9.325u b=0
 
 * series collector resistors
 * kept at 60 ohm because the injected current flows through them and widens the tail's Vce swing
@@ -71,19 +71,5 @@ xrib itail_b bb vss rppd w=1u l=2.038u b=0 ; as xria
 * injection
 xcca inj_p ba cap_cmim w=12.9u l=12.9u ; 0.25 pF
 xccb inj_n bb cap_cmim w=12.9u l=12.9u ; as xcca
-
-* wire estimates
-cw_ip i_p vss 5f
-cw_in i_n vss 5f
-cw_qp q_p vss 5f
-cw_qn q_n vss 5f
-cw_dip di_p vss 3f
-cw_din di_n vss 3f
-cw_dqp dq_p vss 3f
-cw_dqn dq_n vss 3f
-cw_ea ea vss 3f
-cw_eb eb vss 3f
-cw_ba ba vss 3f
-cw_bb bb vss 3f
 
 .ends divider

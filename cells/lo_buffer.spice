@@ -9,31 +9,38 @@ xrbp vb bp vss rppd w=1u l=3.577u b=0 ; 1 kohm
 xrbn vb bn vss rppd w=1u l=3.577u b=0 ; 1 kohm
 
 * pair
-xq1 out_n bp e vss npn13G2 Nx=2 ; 1.65 mA per side at 0.83 mA per Nx, fT 290 GHz
-xq2 out_p bn e vss npn13G2 Nx=2 ; as xq1
-xrlp vcc out_p vss rppd w=2u l=2.038u b=0 ; 300 ohm, 0.6 Vpp at the tail bases at 11.65 GHz and the fast corner
+xq1 out_n bp e vss npn13G2 Nx=3 ; 0.52 mA per Nx at rest and 1.03 mA switched, short of the Kirk knee of the wcs HBT at 85 C
+xq2 out_p bn e vss npn13G2 Nx=3 ; as xq1
+xrlp vcc out_p vss rppd w=2u l=2.038u b=0 ; 300 ohm
 xrln vcc out_n vss rppd w=2u l=2.038u b=0 ; 300 ohm
 
-* tail, 66:1 from ib
-xqt e bias et vss npn13G2 Nx=4 ; 3.3 mA at 0.83 mA per Nx
-xrt et vss vss rppd w=4u l=0.777u b=0 ; 68 ohm, 0.22 V
+* tail, 42:1 from the reference
+* The mirror is nmos because the npn mirror gave up to a fifth of its 50 uA reference to base current with
+* the wcs HBT at 85 C, which took a quarter off the tail.
+xmt e bias et vss sg13_hv_nmos w=274u l=1u ng=26 as=55.22p ad=52.06p ps=305.6u pd=283.9u ; 3.1 mA, same density as xmr
+xrt et vss vss rppd w=6u l=0.839u b=0 ; 48 ohm, 0.15 V
 
-* reference diode
-xqr ib ib er vss npn13G2 Nx=1 ; 50 uA
-xrr er vss vss rppd w=1u l=27.8u b=0 ; 7.3 kohm, pin at 1.1 V
-xrib ib bias vss rppd w=1u l=3.577u b=0 ; 1 kohm, keeps the tail base noise out of the pin
+* reference
+* xrx1 and xrx2 add 27 uA to the pin's 50 uA, so the tail rises at bcs and when hot, where the wcs pair is
+* slowest. The current follows vcc, so xcrx halves the supply ripple that reaches the mirror at 100 MHz.
+xmr ib ib er vss sg13_hv_nmos w=6.5u l=1u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u ; 77 uA, pin at 1.28 V at tt
+xrr er vss vss rppd w=1u l=7.274u b=0 ; 1.95 kohm, 0.15 V as in xrt
+xrx1 vcc rx vss rhigh w=1u l=15.91u b=0 ; 22.7 kohm
+xrx2 rx ib vss rhigh w=1u l=15.91u b=0 ; as xrx1
+xcrx rx vss cap_cmim w=13u l=13u ; 0.25 pF, 55 MHz with xrx1 and xrx2, settles in 3 ns
+xrib ib bias vss rppd w=1u l=3.577u b=0 ; 1 kohm, keeps the tail gate noise out of the pin
 
 * base bias at vcc - 0.4 V
-* the bases follow vcc so that the pair's Vce stays near Vbe + 0.4 V at every supply, and the sink's Vce stays under 1.5 V with the 0.75 V dropped in xrb2
+* the bases follow vcc so that the pair's Vce stays near Vbe + 0.4 V at every supply
 * 150 uA keeps the string impedance low, so the coupling capacitors settle in about 2 ns after power-up
 xrb1 vcc vb vss rppd w=1u l=6.76u b=0 ; 1.83 kohm, carries the sink and the bleed, 0.4 V
 xrb2 vb sk vss rppd w=1u l=18.96u b=0 ; 5 kohm
-xqs sk bias es vss npn13G2 Nx=3 ; 150 uA, same density as xqr
-xrs es vss vss rppd w=1u l=9.09u b=0 ; 2.43 kohm
+xms sk bias es vss sg13_hv_nmos w=12.7u l=1u ng=1 as=4.318p ad=4.318p ps=26.08u pd=26.08u ; 150 uA, same density as xmr
+xrs es vss vss rppd w=1u l=3.598u b=0 ; 1 kohm
 
 * sink bleed
-* The bias block's PMOS outputs need about 1.8 V of vcc when cold, so xqs is still off while vcc passes
-* 1.5 V on a ramp. The bleed holds its collector at 0.74 of vcc until then.
+* The bias block's PMOS outputs need about 1.8 V of vcc when cold, so the sink is still off while vcc
+* passes 1.5 V on a ramp. The bleed holds the string at 0.74 of vcc until then, which keeps the pair's Vce down.
 xrk sk vss vss rppd w=1u l=76.6u b=0 ; 20 kohm, 68 uA in operation
 
 * wire estimates

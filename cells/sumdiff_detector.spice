@@ -63,46 +63,56 @@ xc_sel_q_a vint sel_q_a cap_cmim w=4.5u l=4.5u
 xc_sel_q_b vint sel_q_b cap_cmim w=4.5u l=4.5u
 
 * input coupling
-xc_in_ip i_p base_ip cap_cmim w=4.5u l=4.5u ; 30 fF against about 7 fF at the base, 0.8 of the swing and 9 fF at the pin
-xc_in_in i_n base_in cap_cmim w=4.5u l=4.5u
-xc_in_qp q_p base_qp cap_cmim w=4.5u l=4.5u
-xc_in_qn q_n base_qn cap_cmim w=4.5u l=4.5u
-xr_in_ip vb base_ip vss rppd w=0.5u l=38.5u b=0 ; 20k, high-pass near 200 MHz
+xc_in_ip i_p base_ip cap_cmim w=2.9u l=2.9u ; 13 fF against about 12 fF of two bases, 0.5 of the swing and the former 9.4 fF at the pin
+xc_in_in i_n base_in cap_cmim w=2.9u l=2.9u
+xc_in_qp q_p base_qp cap_cmim w=2.9u l=2.9u
+xc_in_qn q_n base_qn cap_cmim w=2.9u l=2.9u
+xr_in_ip vb base_ip vss rppd w=0.5u l=38.5u b=0 ; 20k, high-pass near 300 MHz
 xr_in_in vb base_in vss rppd w=0.5u l=38.5u b=0
 xr_in_qp vb base_qp vss rppd w=0.5u l=38.5u b=0
 xr_in_qn vb base_qn vss rppd w=0.5u l=38.5u b=0
 
 * transconductors
-xq_ip col_ip base_ip em_ip vss npn13G2 Nx=1 ; 0.3 mA, fT 190 GHz
-xq_in col_in base_in em_in vss npn13G2 Nx=1
-xq_qp col_qp base_qp em_qp vss npn13G2 Nx=1
-xq_qn col_qn base_qn em_qn vss npn13G2 Nx=1
-xr_em_ip em_ip tail_i vss rppd w=4u l=1.92u b=0 ; 125 ohm, compresses gently at 700 mVpp
-xr_em_in em_in tail_i vss rppd w=4u l=1.92u b=0
-xr_em_qp em_qp tail_q vss rppd w=4u l=1.92u b=0
-xr_em_qn em_qn tail_q vss rppd w=4u l=1.92u b=0
-xr_tail_i tail_i vss vss rppd w=4u l=4.52u b=0 ; 294 ohm, with 125 ohm mirrors xr_ref at about 6x
-xr_tail_q tail_q vss vss rppd w=4u l=4.52u b=0
+xq_ip_sum col_ip_sum base_ip em_ip_sum vss npn13G2 Nx=1 ; 0.15 mA, one device for the sum share and one for the diff share of each input, so that q_inv never changes which device sets a share
+xq_ip_diff col_ip_diff base_ip em_ip_diff vss npn13G2 Nx=1
+xq_in_sum col_in_sum base_in em_in_sum vss npn13G2 Nx=1
+xq_in_diff col_in_diff base_in em_in_diff vss npn13G2 Nx=1
+xq_qp_sum col_qp_sum base_qp em_qp_sum vss npn13G2 Nx=1
+xq_qp_diff col_qp_diff base_qp em_qp_diff vss npn13G2 Nx=1
+xq_qn_sum col_qn_sum base_qn em_qn_sum vss npn13G2 Nx=1
+xq_qn_diff col_qn_diff base_qn em_qn_diff vss npn13G2 Nx=1
+xr_bias_ip_sum em_ip_sum vss vss rppd w=2u l=12.4u b=0 ; 1.64k, 0.25 V, so that a Vbe draw moves the current by about 1 %
+xr_bias_ip_diff em_ip_diff vss vss rppd w=2u l=12.4u b=0
+xr_bias_in_sum em_in_sum vss vss rppd w=2u l=12.4u b=0
+xr_bias_in_diff em_in_diff vss vss rppd w=2u l=12.4u b=0
+xr_bias_qp_sum em_qp_sum vss vss rppd w=2u l=12.4u b=0
+xr_bias_qp_diff em_qp_diff vss vss rppd w=2u l=12.4u b=0
+xr_bias_qn_sum em_qn_sum vss vss rppd w=2u l=12.4u b=0
+xr_bias_qn_diff em_qn_diff vss vss rppd w=2u l=12.4u b=0
+xr_em_i_sum em_ip_sum em_in_sum vss rppd w=2u l=5.2u b=0 ; 707 ohm across the pair, 290 ohm a side with xr_bias, the former degeneration at half the current
+xr_em_i_diff em_ip_diff em_in_diff vss rppd w=2u l=5.2u b=0
+xr_em_q_sum em_qp_sum em_qn_sum vss rppd w=2u l=5.2u b=0
+xr_em_q_diff em_qp_diff em_qn_diff vss rppd w=2u l=5.2u b=0
 
-* i commutator
-xq_i1 sum_p sel_i_a col_ip vss npn13G2 Nx=1 ; 0.15 mA each, the on pair splits its collector current in two
-xq_i2 diff_p sel_i_a col_ip vss npn13G2 Nx=1
-xq_i3 sum_n sel_i_b col_ip vss npn13G2 Nx=1
-xq_i4 diff_n sel_i_b col_ip vss npn13G2 Nx=1
-xq_i5 sum_n sel_i_a col_in vss npn13G2 Nx=1
-xq_i6 diff_n sel_i_a col_in vss npn13G2 Nx=1
-xq_i7 sum_p sel_i_b col_in vss npn13G2 Nx=1
-xq_i8 diff_p sel_i_b col_in vss npn13G2 Nx=1
+* i commutator, held straight
+xq_i1 sum_p sel_i_a col_ip_sum vss npn13G2 Nx=1 ; the on device takes its whole collector current, so its area draw changes no share
+xq_i2 sum_n sel_i_b col_ip_sum vss npn13G2 Nx=1
+xq_i3 sum_n sel_i_a col_in_sum vss npn13G2 Nx=1
+xq_i4 sum_p sel_i_b col_in_sum vss npn13G2 Nx=1
+xq_i5 diff_p sel_i_a col_ip_diff vss npn13G2 Nx=1
+xq_i6 diff_n sel_i_b col_ip_diff vss npn13G2 Nx=1
+xq_i7 diff_n sel_i_a col_in_diff vss npn13G2 Nx=1
+xq_i8 diff_p sel_i_b col_in_diff vss npn13G2 Nx=1
 
 * q commutator
-xq_q1 sum_p sel_q_a col_qp vss npn13G2 Nx=1
-xq_q2 diff_n sel_q_a col_qp vss npn13G2 Nx=1
-xq_q3 sum_n sel_q_b col_qp vss npn13G2 Nx=1
-xq_q4 diff_p sel_q_b col_qp vss npn13G2 Nx=1
-xq_q5 sum_n sel_q_a col_qn vss npn13G2 Nx=1
-xq_q6 diff_p sel_q_a col_qn vss npn13G2 Nx=1
-xq_q7 sum_p sel_q_b col_qn vss npn13G2 Nx=1
-xq_q8 diff_n sel_q_b col_qn vss npn13G2 Nx=1
+xq_q1 sum_p sel_q_a col_qp_sum vss npn13G2 Nx=1
+xq_q2 sum_n sel_q_b col_qp_sum vss npn13G2 Nx=1
+xq_q3 sum_n sel_q_a col_qn_sum vss npn13G2 Nx=1
+xq_q4 sum_p sel_q_b col_qn_sum vss npn13G2 Nx=1
+xq_q5 diff_n sel_q_a col_qp_diff vss npn13G2 Nx=1
+xq_q6 diff_p sel_q_b col_qp_diff vss npn13G2 Nx=1
+xq_q7 diff_p sel_q_a col_qn_diff vss npn13G2 Nx=1
+xq_q8 diff_n sel_q_b col_qn_diff vss npn13G2 Nx=1
 
 * loads
 xr_sum_p vint sum_p vss rppd w=1u l=4.6u b=0 ; 1.2k, 0.36 V drop, pole near 6.5 GHz with the node
@@ -148,10 +158,14 @@ cw_base_ip base_ip vss 1f
 cw_base_in base_in vss 1f
 cw_base_qp base_qp vss 1f
 cw_base_qn base_qn vss 1f
-cw_col_ip col_ip vss 2f
-cw_col_in col_in vss 2f
-cw_col_qp col_qp vss 2f
-cw_col_qn col_qn vss 2f
+cw_col_ip_sum col_ip_sum vss 2f
+cw_col_ip_diff col_ip_diff vss 2f
+cw_col_in_sum col_in_sum vss 2f
+cw_col_in_diff col_in_diff vss 2f
+cw_col_qp_sum col_qp_sum vss 2f
+cw_col_qp_diff col_qp_diff vss 2f
+cw_col_qn_sum col_qn_sum vss 2f
+cw_col_qn_diff col_qn_diff vss 2f
 cw_sum_p sum_p vss 4f
 cw_sum_n sum_n vss 4f
 cw_diff_p diff_p vss 4f

@@ -11,7 +11,7 @@ import gdstk
 RING_NX = 4
 TAIL_HALF_NX = 4
 LOAD = ("16u", "4.86u")
-LINE = ("7.8u", "11.73u")
+LINE = ("6.2u", "9.325u")
 SERIES = ("4u", "0.655u")
 DEGENERATION = ("4u", "0.96u")
 DEGENERATION_SHARED = ("8u", "2.19u")

@@ -62,7 +62,8 @@ def fingerprint(bench):
     while they are unchanged. The post scripts are left out: a reused call keeps the figures they printed."""
     paths = [ROOT / CONFIG, ROOT / "signoff/sorrel_quad.limits.toml", *sorted((ROOT / "cells").glob("*.spice"))]
     paths += [*sorted((ROOT / "benches").glob("*.sp")), *sorted((ROOT / "benches").glob("*.spice")),
-              ROOT / "benches/vce_probes.inc", ROOT / "benches/blocks/sumdiff_detector_phase.sp"]
+              ROOT / "benches/vce_probes.inc", ROOT / "benches/blocks/sumdiff_detector_phase.sp",
+              ROOT / "layout/core.py", ROOT / "layout/reduce.py"]
     if bench == "sampled_cal":
         paths += [ROOT / "rtl/sorrel_cal.sv", ROOT / "benches/sorrel_cal_cosim.sv"]
     digest = hashlib.sha256()

@@ -76,9 +76,8 @@ ikick i_p 0 pulse 0 100u {tramp} 20p 20p 100p 1
 .meas tran in_mvpp pp par('1000*(v(lo_p)-v(lo_n))') from={tstop-10n} to={tstop}
 .meas tran out_cm_v avg par('(v(inj_p)+v(inj_n))/2') from={tstop-10n} to={tstop}
 .meas tran icc_buffer_ma avg par('-1000*i(vccb)') from={tstop-10n} to={tstop}
+* the pair is the buffer's only npn13G2
 .meas tran vce_pair_v max par('max(v(inj_p),v(inj_n))-v(xlb.e)')
-.meas tran vce_tail_v max par('v(xlb.e)-v(xlb.et)')
-.meas tran vce_sink_v max par('v(xlb.sk)-v(xlb.es)')
 .meas tran ib_pin_v avg v(ibl) from={tstop-10n} to={tstop}
 
 .control

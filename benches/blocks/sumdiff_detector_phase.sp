@@ -63,9 +63,10 @@ xcmp vdd_cal 0 s d cmp_clk cmp_out strongarm
 xload cmp_load cmp_out vdd_logic 0 sg13g2_buf_1
 
 .save v(s) v(d) v(cmp_out) v(vdd_cal) i(vvcc_cal) v(ib)
-.save v(xdet.base_in) v(xdet.base_ip) v(xdet.base_qn) v(xdet.base_qp) v(xdet.col_in) v(xdet.col_ip) v(xdet.col_qn) v(xdet.col_qp)
-.save v(xdet.diff_n) v(xdet.diff_p) v(xdet.e_bias) v(xdet.e_ladder) v(xdet.e_mirror) v(xdet.e_ref) v(xdet.em_in) v(xdet.em_ip)
-.save v(xdet.em_qn) v(xdet.em_qp) v(xdet.hold_d) v(xdet.hold_s) v(xdet.ladder) v(xdet.mirror_col) v(xdet.sel_i_a) v(xdet.sel_i_b)
+.save v(xdet.base_in) v(xdet.base_ip) v(xdet.base_qn) v(xdet.base_qp) v(xdet.col_in_diff) v(xdet.col_in_sum) v(xdet.col_ip_diff) v(xdet.col_ip_sum)
+.save v(xdet.col_qn_diff) v(xdet.col_qn_sum) v(xdet.col_qp_diff) v(xdet.col_qp_sum) v(xdet.diff_n) v(xdet.diff_p) v(xdet.e_bias) v(xdet.e_ladder)
+.save v(xdet.e_mirror) v(xdet.e_ref) v(xdet.em_in_diff) v(xdet.em_in_sum) v(xdet.em_ip_diff) v(xdet.em_ip_sum) v(xdet.em_qn_diff) v(xdet.em_qn_sum)
+.save v(xdet.em_qp_diff) v(xdet.em_qp_sum) v(xdet.hold_d) v(xdet.hold_s) v(xdet.ladder) v(xdet.mirror_col) v(xdet.sel_i_a) v(xdet.sel_i_b)
 .save v(xdet.sel_q_a) v(xdet.sel_q_b) v(xdet.sum_n) v(xdet.sum_p) v(xdet.vb) v(xdet.vint)
 
 .tran 2p 220n 0 2p
@@ -96,8 +97,21 @@ meas tran hi_p05 avg sd from=186.7n to=186.98n
 let slope = (lo_m2 - lo_p2)/4
 let slope_lo_mv_deg = 1000*slope
 let slope_hi_mv_deg = 1000*(hi_p2 - hi_m2)/4
+* nulls from the two points around each, or from the outer pair beyond them
 let null_lo_deg = -0.5 + lo_m05/(lo_m05 - lo_p05)
+if null_lo_deg lt -0.5
+  let null_lo_deg = -2 + 1.5*lo_m2/(lo_m2 - lo_m05)
+end
+if null_lo_deg gt 0.5
+  let null_lo_deg = 0.5 + 1.5*lo_p05/(lo_p05 - lo_p2)
+end
 let null_hi_deg = -0.5 + hi_m05/(hi_m05 - hi_p05)
+if null_hi_deg lt -0.5
+  let null_hi_deg = -2 + 1.5*hi_m2/(hi_m2 - hi_m05)
+end
+if null_hi_deg gt 0.5
+  let null_hi_deg = 0.5 + 1.5*hi_p05/(hi_p05 - hi_p2)
+end
 let skew_deg = (null_lo_deg + null_hi_deg)/2
 let offset_deg = (null_lo_deg - null_hi_deg)/2
 let wake_err_deg = (wake - lo_m2)/slope
@@ -169,51 +183,59 @@ let vbe_max = -10
 let vbe_min = 10
 let x = vecmax(v(ib) - v(xdet.e_ref))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.ladder) - v(xdet.e_ladder))
-let vce_max = (vce_max + x + abs(vce_max - x))/2
 let x = vecmax(v(xdet.mirror_col) - v(xdet.e_mirror))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
 let x = vecmax(v(xdet.vb) - v(xdet.e_bias))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.col_ip) - v(xdet.em_ip))
+let x = vecmax(v(xdet.ladder) - v(xdet.e_ladder))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.col_in) - v(xdet.em_in))
+let x = vecmax(v(xdet.col_ip_sum) - v(xdet.em_ip_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.col_qp) - v(xdet.em_qp))
+let x = vecmax(v(xdet.col_ip_diff) - v(xdet.em_ip_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.col_qn) - v(xdet.em_qn))
+let x = vecmax(v(xdet.col_in_sum) - v(xdet.em_in_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_p) - v(xdet.col_ip))
+let x = vecmax(v(xdet.col_in_diff) - v(xdet.em_in_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_p) - v(xdet.col_in))
+let x = vecmax(v(xdet.col_qp_sum) - v(xdet.em_qp_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_p) - v(xdet.col_qp))
+let x = vecmax(v(xdet.col_qp_diff) - v(xdet.em_qp_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_p) - v(xdet.col_qn))
+let x = vecmax(v(xdet.col_qn_sum) - v(xdet.em_qn_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_n) - v(xdet.col_ip))
+let x = vecmax(v(xdet.col_qn_diff) - v(xdet.em_qn_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_n) - v(xdet.col_in))
+let x = vecmax(v(xdet.sum_p) - v(xdet.col_ip_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_n) - v(xdet.col_qp))
+let x = vecmax(v(xdet.sum_n) - v(xdet.col_ip_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.sum_n) - v(xdet.col_qn))
+let x = vecmax(v(xdet.sum_n) - v(xdet.col_in_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_p) - v(xdet.col_ip))
+let x = vecmax(v(xdet.sum_p) - v(xdet.col_in_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_p) - v(xdet.col_in))
+let x = vecmax(v(xdet.diff_p) - v(xdet.col_ip_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_p) - v(xdet.col_qp))
+let x = vecmax(v(xdet.diff_n) - v(xdet.col_ip_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_p) - v(xdet.col_qn))
+let x = vecmax(v(xdet.diff_n) - v(xdet.col_in_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_n) - v(xdet.col_ip))
+let x = vecmax(v(xdet.diff_p) - v(xdet.col_in_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_n) - v(xdet.col_in))
+let x = vecmax(v(xdet.sum_p) - v(xdet.col_qp_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_n) - v(xdet.col_qp))
+let x = vecmax(v(xdet.sum_n) - v(xdet.col_qp_sum))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
-let x = vecmax(v(xdet.diff_n) - v(xdet.col_qn))
+let x = vecmax(v(xdet.sum_n) - v(xdet.col_qn_sum))
+let vce_max = (vce_max + x + abs(vce_max - x))/2
+let x = vecmax(v(xdet.sum_p) - v(xdet.col_qn_sum))
+let vce_max = (vce_max + x + abs(vce_max - x))/2
+let x = vecmax(v(xdet.diff_n) - v(xdet.col_qp_diff))
+let vce_max = (vce_max + x + abs(vce_max - x))/2
+let x = vecmax(v(xdet.diff_p) - v(xdet.col_qp_diff))
+let vce_max = (vce_max + x + abs(vce_max - x))/2
+let x = vecmax(v(xdet.diff_p) - v(xdet.col_qn_diff))
+let vce_max = (vce_max + x + abs(vce_max - x))/2
+let x = vecmax(v(xdet.diff_n) - v(xdet.col_qn_diff))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
 let x = vecmax(v(xdet.vint) - v(xdet.hold_s))
 let vce_max = (vce_max + x + abs(vce_max - x))/2
@@ -222,49 +244,85 @@ let vce_max = (vce_max + x + abs(vce_max - x))/2
 let x = v(ib) - v(xdet.e_ref)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.ladder) - v(xdet.e_ladder)
-let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
-let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
 let x = v(ib) - v(xdet.e_mirror)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
 let x = v(xdet.vb) - v(xdet.e_bias)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.base_ip) - v(xdet.em_ip)
+let x = v(xdet.ladder) - v(xdet.e_ladder)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.base_in) - v(xdet.em_in)
+let x = v(xdet.base_ip) - v(xdet.em_ip_sum)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.base_qp) - v(xdet.em_qp)
+let x = v(xdet.base_ip) - v(xdet.em_ip_diff)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.base_qn) - v(xdet.em_qn)
+let x = v(xdet.base_in) - v(xdet.em_in_sum)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_i_a) - v(xdet.col_ip)
+let x = v(xdet.base_in) - v(xdet.em_in_diff)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_i_a) - v(xdet.col_in)
+let x = v(xdet.base_qp) - v(xdet.em_qp_sum)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_i_b) - v(xdet.col_ip)
+let x = v(xdet.base_qp) - v(xdet.em_qp_diff)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_i_b) - v(xdet.col_in)
+let x = v(xdet.base_qn) - v(xdet.em_qn_sum)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_q_a) - v(xdet.col_qp)
+let x = v(xdet.base_qn) - v(xdet.em_qn_diff)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_q_a) - v(xdet.col_qn)
+let x = v(xdet.sel_i_a) - v(xdet.col_ip_sum)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_q_b) - v(xdet.col_qp)
+let x = v(xdet.sel_i_b) - v(xdet.col_ip_sum)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
-let x = v(xdet.sel_q_b) - v(xdet.col_qn)
+let x = v(xdet.sel_i_a) - v(xdet.col_in_sum)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_i_b) - v(xdet.col_in_sum)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_i_a) - v(xdet.col_ip_diff)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_i_b) - v(xdet.col_ip_diff)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_i_a) - v(xdet.col_in_diff)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_i_b) - v(xdet.col_in_diff)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_a) - v(xdet.col_qp_sum)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_b) - v(xdet.col_qp_sum)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_a) - v(xdet.col_qn_sum)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_b) - v(xdet.col_qn_sum)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_a) - v(xdet.col_qp_diff)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_b) - v(xdet.col_qp_diff)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_a) - v(xdet.col_qn_diff)
+let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
+let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
+let x = v(xdet.sel_q_b) - v(xdet.col_qn_diff)
 let vbe_max = (vbe_max + vecmax(x) + abs(vbe_max - vecmax(x)))/2
 let vbe_min = (vbe_min + vecmin(x) - abs(vbe_min - vecmin(x)))/2
 let x = v(xdet.sum_p) - v(xdet.hold_s)

@@ -30,7 +30,17 @@ sampled from /proc: cal 20.9 to 27.4 minutes a run, lock 6.0 to 7.9, ripple 8.3 
 14.8, powerup 0.5 to 0.7, and the drawn core's three runs 9.6 to 11.2. The cal runs alone are 209
 CPU-minutes, about 26 minutes of the 8 cores.
 
+4. The cal bench with a maximum time step of 8 ps in place of 4 ps. The run took as long (91,635 time
+   points at 4 ps, 87,072 at 8 ps, about 23 minutes each at tt with unbalance +1, extracted core), because
+   the truncation error at reltol 1e-4 holds the mean step near 2.6 ps. Not kept.
+5. The cal bench at reltol 1e-3. Against the same run at 1e-4 (tt, unbalance +1, extracted core, both
+   beside other runs on the shared machine) it reached the same code (3) after the same 14 cycles, and read
+   42.20 dB against 41.06 dB after calibration, a phase error of -0.78 deg against -0.91 deg, 0.065 dB
+   against 0.067 dB of amplitude imbalance and the same power, power-down current and largest Vce. It took
+   60,207 time points and 10 minutes against about 22. Kept for the cal bench: its decisions did not
+   change, and its rows at 32 dB lie far beyond a difference of about 1 dB. The stretch rows at 40 dB can
+   move by that much, so their figures are given with this tolerance stated. The trim bench keeps 1e-4,
+   because its rows judge steps of 0.25 deg.
+
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
-14 cycles, so a cal run cannot be shorter than about 230 ns), a larger time step in the cal runs checked
-against a tight reference, and a layout of the core with fewer devices before the extracted core joins the
-benches (doc/notes/core_layout.rst).
+14 cycles, so a cal run cannot be shorter than about 230 ns).

@@ -179,6 +179,155 @@ The DC sweep of trim_dac_dc needs a method that does not rely on the DC solver f
 at each code, such as the slow transient ramps that bias_dc uses, before the steering at ss_bcs_hot can
 be judged.
 
+Input buffer at the crossings
+-----------------------------
+
+The input buffer's tail is an sg13_hv_nmos mirror at 42:1. Its reference carries the bias block's 50 uA
+and a further 27 uA that is drawn from vcc through rhigh, so the tail current rises where rhigh falls, at
+bcs and at 85 C. The rhigh current follows vcc, so it passes a 0.25 pF filter, which halves the supply
+ripple that reaches the mirror at 100 MHz and settles in about 3 ns. The pair has Nx=3 on each
+side instead of 2, which keeps the switched transistor near 1 mA per Nx. At tt the buffer draws
+3.34 mA from vcc against 3.45 mA before, its swing at the tail bases is 693 mVpp against 663 mVpp,
+and its output common mode is 2.037 V against 2.015 V.
+
+The npn mirror that it replaces set the tail at 66 times its 50 uA reference, and the base current of the
+tail came out of that reference. In an operating point of the buffer alone the base current was 5.2 uA at
+tt and 9.5 uA at ss_bcs_hot, where the current gain of the wcs npn13G2 at 85 C is 272, and the tail
+carried 3.25 mA and 2.46 mA. At ss_cold_bcs the tail fell to 3.17 mA, because the 68 ohm tail resistor,
+whose contacts do not follow the sheet resistance, drops less than the 7.3 kohm reference resistor, and
+the bcs loads fell from 300 to 272 ohm. The runs below moved one variable at a crossing. They were made
+with a divider netlist that lacked its twelve wire capacitors, so their unchanged figures differ from the
+record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Variable moved
+     - Swing at the tail bases (mVpp)
+   * - ss_cold_bcs
+     - none
+     - 596
+   * - ss_cold_bcs
+     - res=wcs
+     - 690
+   * - ss_cold_bcs
+     - cap=wcs
+     - 613
+   * - ss_bcs_hot
+     - none
+     - 430
+   * - ss_bcs_hot
+     - hbt=bcs
+     - 637
+
+With the same divider netlist, an nmos mirror alone, which removed the base current and held the tail at
+3.26 mA, raised ss_bcs_hot only to 496 mVpp, because the wcs HBT is slow at 85 C. The third Nx and the
+rhigh share of the reference are there for that case.
+
+The table compares the buffer of commit c219ee9 (before) with the present one (after), both loaded by
+the divider and trim DAC of that commit. The before figures are those of the crossed-corner record, whose
+decks are identical to the ones that the same command prepares from that commit. The after figures come
+from ``python3 -m sorrel.run benches/blocks/lo_buffer_swing.sp --corner CORNER`` at each corner, on the
+schematic. The largest Vce is that of every npn13G2 in the buffer over the whole run, including the 30 ns
+supply ramp, which after the change means the pair alone. The pad swing is the differential swing across
+the 50 ohm terminations, which would be 200 mVpp for a perfect match and was 184 to 198 mVpp before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing before (mVpp)
+     - Swing after (mVpp)
+     - Common mode before (V)
+     - Common mode after (V)
+     - Current before (mA)
+     - Current after (mA)
+     - Largest Vce before (V)
+     - Largest Vce after (V)
+     - Pad swing after (mVpp)
+   * - tt
+     - 663
+     - 693
+     - 2.015
+     - 2.037
+     - 3.45
+     - 3.34
+     - 1.08
+     - 1.07
+     - 190
+   * - slow
+     - 691
+     - 668
+     - 1.815
+     - 1.946
+     - 3.64
+     - 2.84
+     - 1.09
+     - 1.15
+     - 197
+   * - fast
+     - 622
+     - 734
+     - 2.194
+     - 2.104
+     - 3.37
+     - 4.11
+     - 1.28
+     - 1.00
+     - 183
+   * - ss_cold_bcs
+     - 580
+     - 628
+     - 1.945
+     - 1.964
+     - 3.37
+     - 3.26
+     - 1.10
+     - 1.12
+     - 185
+   * - ff_hot_low
+     - 613
+     - 691
+     - 1.948
+     - 1.895
+     - 3.34
+     - 3.78
+     - 1.08
+     - 0.98
+     - 183
+   * - ff_wcs
+     - 772
+     - 769
+     - 2.058
+     - 2.104
+     - 3.67
+     - 3.43
+     - 1.18
+     - 1.04
+     - 195
+   * - ss_bcs_hot
+     - 419
+     - 562
+     - 2.291
+     - 2.126
+     - 2.65
+     - 3.95
+     - 1.32
+     - 1.01
+     - 182
+
+Every limit is met except the swing at ss_bcs_hot, which rises from 419 to 562 mVpp and stays 38 mVpp
+short of 600 mVpp. There the tail carries 3.7 mA in an operating point of the buffer alone, against
+3.1 mA at tt. A larger rhigh share would raise it further but lowers slow and ss_cold_bcs as well,
+which keep 68 and 28 mVpp of margin. Such a variant was not run to completion, because the earlier ones
+were read before their slower filter had settled.
+
+The whole circuit was not run with this buffer. Its power-up testbench, the lock, trim, cal and ripple
+testbenches and the crossed-corner record still show the former buffer. The new tail has 274 um2 of
+thick-oxide gate to charge after power-up, and the ripple that reaches the tail through the rhigh
+current is filtered but not measured.
+
 Not covered
 -----------
 
