@@ -20,7 +20,7 @@ layout:
 
 # signoff's extraction of the drawn core, with parallel units merged for the benches
 extracted: layout
-	signoff extract signoff/sorrel_core.toml divider trim_dac
+	signoff extract signoff/sorrel_core.toml -D merged= divider trim_dac
 	$(PYTHON) layout/reduce.py build/extracted build/reduced divider trim_dac
 
 lock-edges:

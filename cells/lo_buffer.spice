@@ -9,7 +9,7 @@ xrbp vb bp vss rppd w=1u l=3.577u b=0 ; 1 kohm
 xrbn vb bn vss rppd w=1u l=3.577u b=0 ; 1 kohm
 
 * pair
-xq1 out_n bp e vss npn13G2 Nx=3 ; 0.52 mA per Nx at rest and 1.03 mA switched, short of the Kirk knee of the wcs HBT at 85 C
+xq1 out_n bp e vss npn13G2 Nx=3 ; 0.52 mA per Nx at rest, 1.03 mA switched at tt and 1.2 to 1.3 mA at fast and ss_bcs_hot
 xq2 out_p bn e vss npn13G2 Nx=3 ; as xq1
 xrlp vcc out_p vss rppd w=2u l=2.038u b=0 ; 300 ohm
 xrln vcc out_n vss rppd w=2u l=2.038u b=0 ; 300 ohm
@@ -21,13 +21,14 @@ xmt e bias et vss sg13_hv_nmos w=274u l=1u ng=26 as=55.22p ad=52.06p ps=305.6u p
 xrt et vss vss rppd w=6u l=0.839u b=0 ; 48 ohm, 0.15 V
 
 * reference
-* xrx1 and xrx2 add 27 uA to the pin's 50 uA, so the tail rises at bcs and when hot, where the wcs pair is
-* slowest. The current follows vcc, so xcrx halves the supply ripple that reaches the mirror at 100 MHz.
-xmr ib ib er vss sg13_hv_nmos w=6.5u l=1u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u ; 77 uA, pin at 1.28 V at tt
+* xrx1 and xrx2 add 26 uA to the pin's 50 uA at tt, so the tail rises at bcs and when hot, where the wcs pair
+* is slowest. The share follows vcc (the tail moves 3.4 % for 5 % of vcc), and xcrx halves the supply ripple
+* that reaches the mirror at 100 MHz. The tail gate of 1.3 pF settles with a time constant near 6 ns.
+xmr ib ib er vss sg13_hv_nmos w=6.5u l=1u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u ; 76 uA, pin at 1.28 V at tt
 xrr er vss vss rppd w=1u l=7.274u b=0 ; 1.95 kohm, 0.15 V as in xrt
-xrx1 vcc rx vss rhigh w=1u l=15.91u b=0 ; 22.7 kohm
+xrx1 vcc rx vss rhigh w=1u l=15.91u b=0 ; 23.7 kohm
 xrx2 rx ib vss rhigh w=1u l=15.91u b=0 ; as xrx1
-xcrx rx vss cap_cmim w=13u l=13u ; 0.25 pF, 55 MHz with xrx1 and xrx2, settles in 3 ns
+xcrx rx vss cap_cmim w=13u l=13u ; 0.25 pF, 55 MHz with xrx1 and xrx2
 xrib ib bias vss rppd w=1u l=3.577u b=0 ; 1 kohm, keeps the tail gate noise out of the pin
 
 * base bias at vcc - 0.4 V
@@ -39,8 +40,8 @@ xms sk bias es vss sg13_hv_nmos w=12.7u l=1u ng=1 as=4.318p ad=4.318p ps=26.08u 
 xrs es vss vss rppd w=1u l=3.598u b=0 ; 1 kohm
 
 * sink bleed
-* The bias block's PMOS outputs need about 1.8 V of vcc when cold, so the sink is still off while vcc
-* passes 1.5 V on a ramp. The bleed holds the string at 0.74 of vcc until then, which keeps the pair's Vce down.
+* The bias block's PMOS outputs need about 1.8 V of vcc when cold, so the sink waits for the rhigh share
+* while vcc rises. The bleed holds the string at 0.74 of vcc until then.
 xrk sk vss vss rppd w=1u l=76.6u b=0 ; 20 kohm, 68 uA in operation
 
 * wire estimates

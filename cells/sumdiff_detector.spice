@@ -34,16 +34,16 @@ xq_mirror mirror_col ib e_mirror vss npn13G2 Nx=1 ; copy of xq_ref, 50 uA
 xr_mirror e_mirror vss vss rppd w=1u l=20u b=0 ; same as xr_ref
 xm_mirror_diode mirror mirror vint vint sg13_hv_pmos w=10u l=1u ng=2 as=1.74p ad=1.45p ps=13.2u pd=10.6u ; 5 uA/um, Vsg near 1.2 V
 xm_mirror_out vb mirror vint vint sg13_hv_pmos w=10u l=1u ng=2 as=1.74p ad=1.45p ps=13.2u pd=10.6u ; 1:1, l=1u for output resistance
-xq_bias vb vb e_bias vss npn13G2 Nx=1 ; replica of xq_ref fed from vint, so the tail bias rises and falls with vint
+xq_bias vb vb e_bias vss npn13G2 Nx=1 ; replica of xq_ref fed from vint, so the transconductor bias rises and falls with vint
 xr_bias e_bias vss vss rppd w=1u l=20u b=0 ; same as xr_ref
 xm_bias_clamp vb off vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; weak, finishes the collapse after vint
-xc_vb vint vb cap_cmim w=8u l=8u ; kicks vb up with vint, because the tails must be on before vint is up
+xc_vb vint vb cap_cmim w=8u l=8u ; kicks vb up with vint, because the transconductors must be on before vint is up
 
 * commutator base levels
-xr_high vint vh vss rppd w=0.5u l=21.5u b=0 ; 11.2k, vh at 0.6 of the way from the tail bias to vint, which splits the headroom over corners
+xr_high vint vh vss rppd w=0.5u l=21.5u b=0 ; 11.2k, vh at 0.6 of the way from the transconductor bias to vint, which splits the headroom over corners
 xr_low vh vl vss rppd w=0.5u l=16.2u b=0 ; 8.4k, 0.35 to 0.48 V between on and off bases
 xr_ladder vl ladder vss rppd w=0.5u l=16.2u b=0 ; 8.4k, vl at 0.3 of the span
-xq_ladder ladder ladder e_ladder vss npn13G2 Nx=1 ; near 50 uA, a copy of the tail bias level
+xq_ladder ladder ladder e_ladder vss npn13G2 Nx=1 ; near 50 uA, a copy of the transconductor bias level
 xr_ladder_e e_ladder vss vss rppd w=1u l=20u b=0 ; same as xr_ref
 xc_vh vint vh cap_cmim w=8u l=8u ; to vint, so vh follows vint when the header switches
 xc_vl vl vss cap_cmim w=4.5u l=4.5u ; 30 fF, vl may lag because it only holds bases off

@@ -9,9 +9,9 @@ ring tails while their sum stays constant. At start-up the controller ``sorrel_c
 twice through a sum and difference detector and a StrongARM comparator, the second time with Q inverted at
 the detector, and sets the rounded mean of the two codes. The detector and comparator are then powered down.
 
-Every figure on this page is from the schematic with estimated wire loads, except the row of the drawn
-core (divider and trim DAC alone, on their extracted netlists) in the section Drawn core. The benches of the
-whole circuit do not run on the extracted core yet.
+The figures of the whole circuit on this page are simulated with the divider and the trim DAC taken from
+the extraction of their layouts, wiring capacitance included, and the other blocks from their schematics.
+Block testbenches and the two records run on schematics, as each of them states.
 
 Ports
 -----
@@ -84,8 +84,9 @@ The supplies must rise and fall over at least 40 ns, and may take any longer tim
 benches start from 40 ns ramps, and the powerup bench sweeps vcc quasi-statically from 0 V to the supply
 and back, where no npn13G2 exceeds 1.28 V at any corner. Ramps between those two ends, and a slow ramp
 with no LO input while the divider runs free, have not been simulated. iref must flow whenever vcc is
-above 1.5 V, during power-up and power-down, because the ring and buffer tails otherwise float and
-their npn13G2 exceed 1.5 V collector to emitter. It may also flow from lower vcc. Calibration needs the LO input present and the divider locked, which takes
+above 1.5 V, during power-up and power-down, because the ring tails otherwise float and their npn13G2
+exceed 1.5 V collector to emitter. It may also flow from lower vcc. The input buffer's tail takes part of
+its reference from vcc through rhigh, so the buffer draws some current before iref flows. Calibration needs the LO input present and the divider locked, which takes
 less than 50 ns after the supplies reach 90 %.
 
 Calibration

@@ -241,3 +241,165 @@ specification and ran the DAC's block testbenches at slow, fast and the crossing
      - cosmetic
      - Corrected. The carry is 0.134 LSB at 3 sigma.
      - doc/notes/trim_dac_matching.rst
+
+The benches of the whole circuit then took the extracted divider and trim DAC, the detector was rebuilt
+for matching and the input buffer was mended at the crossings. Each of the two cell changes was read
+by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every bench of the whole circuit simulated the schematic divider and trim DAC with estimated
+       wire loads, and the extracted trim DAC, with every unit and dummy a transistor of its own, made
+       a lock run three times slower.
+     - verification gap
+     - The benches take the extracted netlists. ``layout/reduce.py`` merges units that share all four
+       nets and their size into one instance with ``m`` and leaves out dummies with every terminal
+       on one net, and signoff matches the merged netlist against the schematic and the layout.
+     - every row of ``signoff/sorrel_quad.toml``; ``tests/test_reduce.py``
+   * - The drawn wiring loads the ring by about twice the estimate, so it ran free at 4.92 GHz
+       against 5.49 GHz and the trim span at tt fell from 6.6 to 3.6 deg.
+     - erodes a margin
+     - Delay lines narrowed from 7.8 to 6.2 um at the same resistance, 5.60 GHz free-running on the
+       extracted netlist. The span at tt is 5.3 to 5.5 deg.
+     - doc/notes/divider_drawn_frequency.rst; rows ``trim_span_low``, ``trim_span_high``, ``lock``
+   * - On the extracted core the steps at the ends of the code range are 0.51 to 0.53 deg at tt
+       against 0.16 deg in the middle, while the ring's own phase hardly moves there.
+     - blocks trim_step
+     - None found within the session. The trim rows stay open with their figures.
+     - row ``trim_step``; signoff/pending
+   * - Merged units share one mismatch draw, which would overstate a bit's mismatch by the square
+       root of its unit count.
+     - verification gap
+     - The mismatch record keeps the schematic trim DAC, whose bits are separate instances, and takes
+       only the divider, which has nothing to merge, from its extraction.
+     - records/mismatch.toml
+   * - The cal runs took about 22 CPU-minutes each at reltol 1e-4, nine of them in every CI run.
+     - verification gap
+     - The cal bench runs at reltol 1e-3, checked against a run at 1e-4: the same code, 0.13 deg and
+       1.1 dB apart after calibration.
+     - doc/notes/ci_time.rst
+   * - Under the kit's mismatch models the detector's I-Q skew was -3.0 to +6.0 deg, because both
+       devices of a commutator pair split the current by their area ratio and Q inverted used other
+       pairs.
+     - blocks cal_irr under mismatch
+     - Each pin drives separate transconductors for the sum and difference channels, and one device
+       of each commutator pair conducts. Skew is -0.49 to +0.55 deg on 10 samples at tt, still beyond
+       the 0.3 deg budget on half of them.
+     - doc/notes/detector_matching.rst; signoff/pending (mismatch_detector_skew)
+   * - At the crossing ss_bcs_hot the input buffer gave 419 mVpp at the tail bases against 600, with
+       a fifth of its 50 uA reference lost to base current of the wcs npn13G2 at 85 C.
+     - erodes the lock range at a crossing
+     - nmos tail mirror with a reference share from rhigh, and Nx=3 in the pair: 562 mVpp there,
+       628 mVpp at ss_cold_bcs, 668 mVpp or more at the locked corners.
+     - doc/notes/crossed_corners.rst; signoff/pending (crossed_lo_buffer_injection)
+
+The reviewer of the detector change found the following, by reading, hand calculation and five runs of
+the detector's and the comparator's testbenches. The fixes proposed in rows 1 to 3 were not made in this
+change, so each stands open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Skew sigma 0.32 deg on 10 samples at tt, half of them beyond the 0.3 deg budget. The 13 fF
+       coupling capacitors put the input high-pass at 306 MHz, a 3.2 deg lead at 5.5 GHz, and the
+       bases are now 46 % of that node, so the kit's 10 % area draw gives about 0.1 deg sigma there.
+     - blocks the skew budget, erodes the stretch
+     - Not made: 30 fF coupling capacitors again and bias resistors of 60 kohm or more, which cut
+       that term 3 to 5 times. The rest needs more current per device.
+     - signoff/pending (mismatch_detector_skew); ``detector_skew`` of the mismatch record
+   * - Offset sigma 3.8 deg at tt (up to 7.0 deg), mostly from the ratio of the output filter and
+       divider resistors (w=0.5 um, 0.51 % ratio sigma, about 4.7 deg by calculation; +1.4 % on
+       xr_div_s alone gave 3.7 deg). With the comparator's estimated 2.2 to 3.1 deg the two searches
+       can clip against a trim range of about +-5 deg, and a hand model of the search put 1.6 % of
+       samples at fast below 32 dB.
+     - erodes a margin, near blocking for mismatch_irr at fast
+     - Not made: filter and divider resistors at w=2 um with the same values (0.09 % ratio sigma,
+       about 0.8 deg), which leaves about 2.4 deg sigma from the loads, rectifiers and
+       transconductors.
+     - signoff/pending (mismatch_detector_offset); loop runs of the mismatch record
+   * - The slope fell from 1.63 to 1.30 mV/deg at tt, and to 0.96 and 0.90 mV/deg at the smallest
+       swings of fast and slow, so comparator and kT/C noise of about 0.3 mV is 0.24 to 0.35 deg a
+       decision.
+     - erodes the stretch
+     - Not made: the 30 fF coupling of row 1 raises the base swing from 0.5 to about 0.7 of the pin's.
+     - signoff/pending (mismatch_detector_skew)
+   * - The detector testbench leaves the comparator's offset out of ``offset_deg``, drives clean sines
+       at 500 mVpp where the circuit gives 410 to 469 mVpp with a third harmonic, and its
+       ``wrong_calls`` counts against a null at 0 deg, so it reads up to 8 under mismatch.
+     - verification gap
+     - Open.
+     - ``benches/blocks/sumdiff_detector_phase.sp``
+   * - Headroom, Vce (1.28 V at fast with 410 mVpp, 1.24 V at slow with 300 mVpp), power-down and
+       wake-up, and the input load (9.31 fF on, 8.99 fF off, equal on I and Q at tt).
+     - none
+     - None needed.
+     - detector testbench; load testbench at tt only
+
+The reviewer of the input buffer change found the following, by hand calculation, the kit's models and
+single runs of the buffer's testbench, the ripple bench and operating points. The fixes proposed in rows 1
+to 3 and 10 were not made, so the buffer's injection stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_bcs_hot at 2.375 V gives 530 mVpp against 600 (562 at 2.625 V), because the rhigh share
+       follows vcc, so the crossings as run no longer hold the worst case.
+     - blocks the injection budget at a crossing
+     - Not made: an extra tail current that tracks the slow hot HBT rather than vcc and rhigh, sized
+       at ss_bcs_hot and 2.375 V.
+     - signoff/pending (crossed_lo_buffer_injection); a crossing at 2.375 V in ``sorrel.kit.CROSSINGS``
+   * - At 11.65 GHz ss_cold_bcs reads 607 mVpp against 628 at 11 GHz, while the crossed record runs
+       11 GHz only.
+     - erodes a margin, verification gap
+     - Not made: the swing judged at both band edges in the crossed record.
+     - ``make crossed-corners``
+   * - rhigh and rppd move apart in the kit's statistics (sheet sigma 8.3 % against 3.3 %), which the
+       bcs and wcs corners never do. With rhigh alone at its wcs sheet, ss_cold_bcs gives 584 mVpp.
+     - erodes a margin
+     - Not made: the extra current from rppd or from a reference that does not depend on rhigh.
+     - signoff/pending (crossed_lo_buffer_injection)
+   * - The 1.3 pF tail gate behind about 5 kohm settles with a time constant near 6 ns, so after a
+       40 ns ramp the tail is within 1 % only at 52 to 62 ns against 42 ns before.
+     - erodes a margin
+     - None. The lock time stays far below its 50 ns limit; the comment was corrected.
+     - ``lock.lock_time_ns``, ``cal.irr_before_db``
+   * - Supply ripple through the new path from vcc: at 100 MHz the tail moves 0.70 mA/V against
+       1.65 mA/V before, and the spur at tt and 11.65 GHz is -38.6 dBc against -38.2 dBc.
+     - none
+     - None needed.
+     - row ``ripple``
+   * - The tail moves 3.4 % for 5 % of vcc (0.3 % before), and at fast the buffer draws 0.74 mA more.
+     - cosmetic
+     - None. No row limits power at fast; the datasheet gives it.
+     - ``cal.power_mw``
+   * - The tail turns on through rhigh before iref arrives (0.34 to 0.82 mA at 1.45 V of vcc), with the
+       pair's Vce at most 0.92 V at slow, tt, fast and ss_bcs_hot.
+     - cosmetic
+     - None. The bleed's comment was corrected.
+     - row ``vce_quasi_static``
+   * - Threshold mismatch of the reference gives about 0.9 % sigma of tail current, 15 mVpp of swing at
+       3 sigma.
+     - erodes a margin
+     - Not made: larger reference devices.
+     - none yet
+   * - Values in comments (rhigh 23.7 kohm, a 26 uA share, the switched current at hot corners, a 3 ns
+       settling that applied only to the filter node).
+     - cosmetic
+     - Corrected.
+     - cells/lo_buffer.spice
