@@ -11,7 +11,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/divider.spice
 .include $ROOT/cells/trim_dac.spice
-.option method=gear
+* KLU for the matrix that the extracted coupling capacitances fill
+.option method=gear klu
 
 * supplies
 vcc vcc 0 pwl 0 0 {tramp} {vdd}

@@ -403,3 +403,30 @@ to 3 and 10 were not made, so the buffer's injection stays open in signoff/pendi
      - cosmetic
      - Corrected.
      - cells/lo_buffer.spice
+
+The first runs of every bench on the extracted core added the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The drawn trim DAC settles in 10 ns from code 31 to 32 and in 15 ns over the full scale at slow
+       (1.6 and 5.6 ns on the schematic), while the comparator decides 5 ns after each code change, so the
+       loop ends at code 48 at slow with I and Q balanced (39.3 dB) and 1.0 to 1.5 deg from quadrature with
+       them unbalanced.
+     - blocks the loop's residual and the stretch
+     - Not found within the session: stronger level shifters and shorter unit tracks left 14.6 ns over the
+       full scale, held by the shared bias lines. Drivers beside the switches and decoupled bias lines are
+       next.
+     - doc/notes/trim_dac_drawn_settling.rst; ``benches/blocks/trim_dac_step.sp`` on the extracted
+       netlist; signoff/pending (trim_dac_drawn_settling, stretch_rows)
+   * - A lock run takes 2 to 3 times as long on the extracted core, so the CI run of commit 6fdab98 passed
+       60 minutes and its runs passed the 30-minute limit while other runs shared the machine.
+     - verification gap
+     - The KLU solver, checked against the default on the core, cal and lock benches, and a 45-minute limit
+       on the lock, trim and ripple benches.
+     - doc/notes/ci_time.rst; signoff/pending (ci_time)

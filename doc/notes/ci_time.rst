@@ -42,5 +42,21 @@ CPU-minutes, about 26 minutes of the 8 cores.
    move by that much, so their figures are given with this tolerance stated. The trim bench keeps 1e-4,
    because its rows judge steps of 0.25 deg.
 
+The benches then took the extracted divider and trim DAC. The CI run of commit 6fdab98 shared the machine at
+first with six runs of the mismatch record and later with trial runs, and three trim runs and two ripple runs
+passed the 30-minute limit, so it was stopped after 109 minutes. CPU time sampled from /proc: lock 15 CPU-minutes
+a run at tt, 15 to 22 at slow and 2 to 11 at fast, cal with I and Q balanced 25 at tt, 38.5 at slow and 26 at
+fast. On the extracted core each time point costs more: the core bench (core_lock at tt, 20,028 time points)
+took 3.8 CPU-minutes on the extracted netlists against 2.3 on the schematics beside it.
+
+6. The KLU sparse solver in place of ngspice's default. Against the default beside it on the same machine,
+   the core bench at tt took 2.7 CPU-minutes against 3.8 and gave the same drift to seven digits, and the cal
+   bench at tt with unbalance +1 took 20.7 CPU-minutes against 26.8 and gave the same code, rejection and
+   phase error to five digits. A lock run at slow (code 32, 11.65 GHz) with KLU gave the figures of the CI run
+   above to the last printed digit in 14.0 CPU-minutes. The trim bench's DC sweep and the powerup bench's sweep
+   converge with it. Kept for sorrel_quad, sorrel_core and the mismatch record. The lock, trim and ripple
+   benches also get a 45-minute limit, because a run of 15 to 25 CPU-minutes passes 30 minutes of wall time on
+   a full machine.
+
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
 14 cycles, so a cal run cannot be shorter than about 230 ns).
