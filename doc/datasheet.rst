@@ -11,7 +11,8 @@ the detector, and sets the rounded mean of the two codes. The detector and compa
 
 The figures of the whole circuit on this page are simulated with the divider and the trim DAC taken from
 the extraction of their layouts, wiring capacitance included, and the other blocks from their schematics.
-Block testbenches and the two records run on schematics, as each of them states.
+Block testbenches and the two records run on schematics, as each of them states, except where a figure
+names the extracted netlist.
 
 Ports
 -----
@@ -118,14 +119,16 @@ detector on or flips q_inv, which leaves 15 ns to settle.
 .. figure:: img/cal_tt.png
 
    Calibration at typical with I and Q moved about 4 degrees apart at the pins (cal bench, unbalance +1,
-   schematic, CI run of commit 5ae1c46). Drawn by ``python3 -m sorrel.plots cal`` from that run.
+   extracted divider and trim DAC, CI run of commit 91c255a). Drawn by ``python3 -m sorrel.plots cal`` from
+   that run.
 
 Performance
 -----------
 
-The figures below are from the CI run of commit 5ae1c46 (``signoff run signoff/sorrel_quad.toml``), on the
-schematic netlists with estimated wire loads. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and
-fast is ff with 2.625 V and 85 C, with the kit's matching resistor, capacitor and HBT corners.
+The figures below are from the CI run of commit 91c255a (``signoff run signoff/sorrel_quad.toml``), with the
+divider and the trim DAC taken from the extraction of their layouts and the other blocks from their
+schematics. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and fast is ff with 2.625 V and 85 C,
+with the kit's matching resistor, capacitor and HBT corners.
 
 .. list-table::
    :header-rows: 1
@@ -139,33 +142,39 @@ fast is ff with 2.625 V and 85 C, with the kit's matching resistor, capacitor an
      - Unit
    * - Image rejection at 5.5 GHz after calibration
      - at least 32
-     - 72.4
-     - 69.8
-     - 78.1
+     - 55.2
+     - 39.3
+     - 55.2
      - dB
    * - Image rejection before calibration
      - reported
-     - 71.5
-     - 67.7
-     - 76.6
+     - 53.1
+     - 54.6
+     - 51.0
      - dB
    * - Image rejection after calibration, I and Q 4 degrees apart, lower of both signs
      - at least 32 (stretch 40)
-     - 47.3
-     - 50.0
-     - 39.8
+     - 37.2
+     - 41.1
+     - 39.0
      - dB
    * - Image rejection before calibration, I and Q 4 degrees apart, higher of both signs
      - at most 32
+     - 30.5
+     - 31.0
      - 29.9
-     - 30.6
-     - 29.2
      - dB
+   * - Phase error after calibration, I and Q balanced
+     - 
+     - -0.20
+     - +1.23
+     - -0.20
+     - deg
    * - Phase error after calibration, I and Q 4 degrees apart, larger of both signs
      - 
-     - 0.30
-     - 0.36
-     - 0.33
+     - -1.52
+     - -1.00
+     - -0.93
      - deg
    * - Calibration cycles, start to done
      - at most 16
@@ -175,80 +184,87 @@ fast is ff with 2.625 V and 85 C, with the kit's matching resistor, capacitor an
      - cycles
    * - Power with calibration done
      - at most 40 at tt
-     - 39.0
-     - 37.7
-     - 41.4
+     - 38.7
+     - 35.8
+     - 43.2
      - mW
    * - Detector and comparator current after calibration
      - at most 1
-     - 0.010
-     - 0.014
-     - 0.034
+     - 0.007
+     - 0.012
+     - 0.038
      - uA
    * - Largest Vce, power-up through calibration
      - at most 1.5
-     - 1.35
-     - 1.31
-     - 1.44
+     - 1.29
+     - 1.28
+     - 1.46
      - V
    * - Largest Vce over the band and trim range, with power-down
      - at most 1.5
-     - 1.36
      - 1.30
-     - 1.45
+     - 1.30
+     - 1.43
      - V
    * - Largest Vce, vcc swept slowly up and down, iref from 0 V or from 1.5 V
      - at most 1.5
-     - 1.11
-     - 1.11
+     - 1.05
+     - 1.06
      - 1.28
      - V
    * - Lock time after the supplies reach 90 %, worst of band and codes
      - at most 50
-     - 6.7
-     - 10.2
-     - 4.8
+     - 17.2
+     - 9.0
+     - 19.5
      - ns
    * - Phase drift over the last 20 ns, worst of band and codes
      - at most 2
-     - 0.010
-     - 0.018
-     - 0.006
+     - 0.213
+     - 0.156
+     - 0.262
+     - deg
+   * - Lag of Q behind I, over the band and trim range
+     - 0 to 180
+     - 83.0 to 96.5
+     - 83.0 to 96.7
+     - 84.0 to 95.4
      - deg
    * - I and Q swing at the quad load, smallest
      - at least 300
-     - 435
-     - 469
+     - 436
+     - 470
      - 410
      - mVpp
    * - Phase error span below code 32
      - at least 6
-     - 6.59
-     - 7.08
-     - 4.00
+     - 6.28
+     - 5.20
+     - 5.99
      - deg
    * - Phase error span above code 32
      - at least 6
-     - 6.54
-     - 7.01
-     - 4.04
+     - 6.07
+     - 5.40
+     - 5.76
      - deg
    * - Largest step between adjacent codes
      - at most 0.25
-     - 0.325
-     - 0.302
-     - 0.285
+     - 0.541
+     - 0.524
+     - 0.514
      - deg
    * - Spur at 100 MHz offset, 50 mVpp ripple on vcc, worse band edge
      - at most -35
-     - -38.4
-     - -38.2
-     - -38.6
+     - -36.7
+     - -37.3
+     - -36.3
      - dBc
 
-The trim span at fast and the code step at every corner miss the specification, and the image rejection
-with I and Q unbalanced misses the 40 dB stretch at fast; all are listed as open in the project's pending
-list.
+The ripple run at tt and 11.65 GHz stopped with a time step too small and gave no figure, so the tt column
+gives the 10.3 GHz run alone (doc/notes/ripple_breakpoints.rst). The trim span at slow and fast, the code
+step at every corner, the ripple row at tt and the 40 dB stretch are open in the project's pending list. The
+loop's residual comes from the drawn trim DAC's settling (doc/notes/trim_dac_drawn_settling.rst).
 
 Trim
 ----
@@ -256,7 +272,7 @@ Trim
 The trim bench steps the code through 0, 1, 31, 32, 62 and 63 at 11 GHz and reads the phase error (lag of Q
 behind I less 90 degrees) over the last 5 ns of each 10 ns step, at the quad bases and at the ring's own
 outputs, with the DAC's currents from a DC sweep of all 64 codes in the same bench. Figures from the CI run
-of commit 5ae1c46, schematic.
+of commit 91c255a, extracted divider and trim DAC.
 
 .. list-table::
    :header-rows: 1
@@ -266,52 +282,57 @@ of commit 5ae1c46, schematic.
      - slow (deg)
      - fast (deg)
    * - 0
-     - -6.55 / +2.67
-     - -7.03 / +4.62
-     - -4.01 / +1.07
+     - -6.45 / +2.40
+     - -5.50 / +4.87
+     - -6.23 / +0.09
    * - 1
-     - -6.23 / +2.64
-     - -6.73 / +4.52
-     - -3.73 / +1.11
+     - -5.93 / +2.36
+     - -4.97 / +4.75
+     - -5.72 / +0.17
    * - 31
-     - -0.01 / +0.11
-     - -0.02 / +0.13
-     - +0.01 / +0.09
+     - -0.36 / -0.55
+     - -0.27 / -0.43
+     - -0.41 / -0.59
    * - 32
-     - +0.03 / -0.13
-     - +0.05 / -0.16
-     - -0.01 / -0.10
+     - -0.17 / -0.85
+     - -0.29 / -0.52
+     - -0.25 / -0.71
    * - 62
-     - +6.26 / -2.65
-     - +6.79 / -4.54
-     - +3.74 / -1.10
+     - +5.36 / -3.15
+     - +4.60 / -5.38
+     - +5.02 / -1.13
    * - 63
-     - +6.57 / -2.67
-     - +7.06 / -4.62
-     - +4.03 / -1.07
+     - +5.90 / -3.22
+     - +5.11 / -5.57
+     - +5.51 / -1.06
    * - Mean step, codes 1 to 31, quad bases
-     - 0.207
-     - 0.224
-     - 0.125
+     - 0.186
+     - 0.157
+     - 0.177
+   * - Steps 0 to 1 and 62 to 63, quad bases
+     - 0.514 / 0.541
+     - 0.524 / 0.510
+     - 0.514 / 0.490
    * - DAC step at the 31 to 32 carry (LSB)
      - 0.9997
      - 0.9997
-     - 0.9997
+     - 0.9998
    * - Largest change within a step's window (settling)
-     - 0.004
-     - 0.008
-     - 0.010
+     - 0.108
+     - 0.223
+     - 0.081
    * - Amplitude imbalance at codes 0 and 63 (dB)
-     - 0.063
-     - 0.037
-     - 0.117
+     - 0.055
+     - 0.034
+     - 0.097
 
 The quads follow the zero crossings of the ring's outputs, whose third harmonic moves them against the
 ring's fundamental, so the quad bases and the ring move in opposite directions (doc/notes/trim_mechanism.rst).
-The phase is steeper against the code at the ends of the range than at its middle, so the steps between
-codes 0 and 1 and between 62 and 63 are the largest, and the step from 31 to 32 is the smallest, although
-the DAC's own step there is one LSB within 0.03 %. The phase within each step's window moves by 0.01 degrees
-or less, so the step figures come from settled phases.
+The phase is steeper against the code at the ends of the range than in its middle, so the steps between
+codes 0 and 1 and between 62 and 63 are the largest, although the DAC's own step at the middle carry is one
+LSB within 0.03 %. On the extracted core the phase within each step's window still moves by 0.08 to 0.22
+degrees, because the drawn DAC settles slowly (doc/notes/trim_dac_drawn_settling.rst), so these step figures
+are not fully settled; on the schematic the change was 0.01 degrees or less.
 
 Lock range
 ----------
@@ -357,10 +378,10 @@ Headroom
 --------
 
 The largest collector-emitter voltage of each block, by mode, from the cal bench at slow and fast with
-I and Q balanced (``python3 -m sorrel.headroom`` on the runs of the CI run of commit 5ae1c46, schematic).
-Power-up runs from the start of the supply ramp to start, calibration from start to done, and power-down
-of the detector and comparator from 10 ns after done to the end of the run. The device with the largest
-value follows each figure.
+I and Q balanced (``python3 -m sorrel.headroom`` on the runs of the CI run of commit 91c255a, divider from
+its extracted layout, the other blocks from their schematics). Power-up runs from the start of the supply
+ramp to start, calibration from start to done, and power-down of the detector and comparator from 10 ns
+after done to the end of the run. The device with the largest value follows each figure.
 
 .. list-table::
    :header-rows: 1
@@ -377,29 +398,29 @@ value follows each figure.
      - 0.85 xq1 / 1.14 xq3
    * - lo_buffer
      - slow / fast
-     - 1.17 xqs / 1.27 xqt
-     - 0.94 xq1 / 1.27 xqt
-     - 0.94 xq2 / 1.27 xqt
+     - 1.10 xq1 / 0.95 xq2
+     - 1.00 xq1 / 0.87 xq1
+     - 1.00 xq1 / 0.87 xq1
    * - divider
      - slow / fast
-     - 1.29 xqb / 1.44 xqb
-     - 1.19 xq4 / 1.42 xqb
-     - 1.15 xq4 / 1.40 xqb
+     - 1.28 xqb / 1.40 xqb
+     - 1.21 xq4 / 1.44 xqb
+     - 1.17 xq4 / 1.43 xqb
    * - iq_buffer (I)
      - slow / fast
-     - 1.22 xq7 / 1.39 xq10
-     - 1.19 xq8 / 1.39 xq9
-     - 1.19 xq8 / 1.39 xq9
+     - 1.21 xq8 / 1.39 xq9
+     - 1.19 xq7 / 1.39 xq9
+     - 1.19 xq7 / 1.39 xq9
    * - iq_buffer (Q)
      - slow / fast
-     - 1.22 xq7 / 1.39 xq10
-     - 1.19 xq7 / 1.39 xq9
-     - 1.19 xq8 / 1.39 xq10
+     - 1.21 xq8 / 1.39 xq9
+     - 1.19 xq7 / 1.39 xq10
+     - 1.19 xq8 / 1.39 xq9
    * - sumdiff_detector
      - slow / fast
      - 0.84 xq_ref / 0.69 xq_ref
-     - 1.31 xq_qn / 1.35 xq_i4
-     - 0.83 xq_ref / 0.69 xq_ref
+     - 1.24 xq_q4 / 1.29 xq_i6
+     - 0.84 xq_ref / 0.69 xq_ref
 
 The lock bench also ramps the supplies down, removing iref as vcc falls through 1.5 V, and its largest
 Vce over the band and trim range is in the performance table above.
@@ -410,9 +431,11 @@ Drawn core
 ``layout/core.py`` draws the divider and the trim DAC with the kit's npn13G2 cells and PCells: the ring
 mirrored about the I-Q axis, the load resistors as their three modelled segments, the tail mirrors and the
 DAC's units in common-centroid order inside rings of dummies, and I and Q routes of equal length
-(doc/notes/core_layout.rst). ``signoff run signoff/sorrel_core.toml`` in the CI run of commit 5ae1c46
-found no DRC errors in either cell, matched the trim DAC in LVS, and extracted both. The divider's LVS
-is open, because its schematic still holds the estimated wire loads that the whole circuit's benches use.
+(doc/notes/core_layout.rst). ``layout/reduce.py`` merges the extraction's parallel units into instances with
+``m`` and leaves out dummies with every terminal on one net, and every bench of the whole circuit simulates
+that netlist. ``signoff run signoff/sorrel_core.toml`` in the CI run of commit 91c255a found no DRC errors in
+either cell, matched both merged extractions against their schematics and layouts in LVS, and caught the
+planted layout fault.
 
 .. list-table::
    :header-rows: 1
@@ -426,9 +449,9 @@ is open, because its schematic still holds the estimated wire loads that the who
      - Unit
    * - Phase drift of I over the last 20 ns, 11 GHz, code 32, extracted netlists (row core_lock)
      - at most 2
+     - 0.031
      - 0.002
-     - 0.044
-     - 0.030
+     - 0.054
      - deg
    * - Area, divider / trim DAC
      - 
@@ -436,6 +459,10 @@ is open, because its schematic still holds the estimated wire loads that the who
      - 
      - 
      - um2
+
+The drawn trim DAC settles more slowly than its schematic: from code 31 to 32 in 10 ns and over the full
+scale in 15 ns at slow, against 1.6 and 5.6 ns (``benches/blocks/trim_dac_step.sp`` with the extracted
+netlist, doc/notes/trim_dac_drawn_settling.rst).
 
 .. figure:: img/core_layout.png
 
@@ -445,16 +472,19 @@ is open, because its schematic still holds the estimated wire loads that the who
 Known limitations
 -----------------
 
-- The figures of the whole circuit are from the schematic. The divider and trim DAC are drawn and hold
-  their own lock row on their extracted netlists, but the whole circuit's rows are not yet held on the
-  extracted core.
-- The trim span at fast (about 4 degrees each side) and the largest code step (0.29 to 0.32 degrees)
-  miss the specification.
+- On the extracted core the loop does not end within two codes of quadrature. The drawn trim DAC settles
+  in 10 to 15 ns at slow while the comparator decides 5 ns after each code change, so with I and Q balanced
+  the loop ends at code 48 at slow (39.3 dB) and with I and Q unbalanced up to 1.5 degrees from quadrature.
+  Every row at 32 dB holds; the 40 dB stretch does not (doc/notes/trim_dac_drawn_settling.rst).
+- The trim span (below 6 degrees each side on the extracted core) and the largest code step (over 0.25
+  degrees at the ends of the range) miss the specification.
 - The supplies must ramp over at least 40 ns. A faster ramp takes the divider tails above 1.5 V.
 - The Verilog-A model, its agreement with the transistors and the mismatch row are not built yet. A
-  partial mismatch record (doc/records/mismatch.md, 4 seeds at each corner, schematic) shows the trim
-  DAC's carries within 0.06 LSB of one LSB, but the detector's I-Q skew up to 6 degrees, which the
-  calibration does not cancel.
-- At the crossings ss_cold_bcs and ss_bcs_hot the input buffer injects 580 and 419 mVpp against its
-  600 mVpp budget (doc/records/crossed_corners.md); the lock range there was not run.
+  partial mismatch record (doc/records/mismatch.md, 4 seeds at each corner, schematic of an earlier
+  commit) shows the trim DAC's carries within 0.06 LSB of one LSB. The detector was since rebuilt for
+  matching: its I-Q skew is -0.49 to +0.55 degrees on 10 samples at typical (block testbench), beyond the
+  0.3 degree budget on half of them, and its offset of 3.8 degrees sigma can let the two searches clip
+  against the trim range.
+- At the crossing ss_bcs_hot the input buffer injects 562 mVpp (530 mVpp at 2.375 V) against its 600 mVpp
+  budget (block testbench); the lock range there was not run.
 - Noise is not characterised.

@@ -44,3 +44,12 @@ code 0 and 10.3 GHz the figures did not move (lag 82.6763 against 82.676 degrees
 445.135 mVpp, Vce 1.3606 against 1.3611 V, lock time 6.718 ns in both, drift 0.009 against 0.010 deg),
 and the run took 4.4 minutes of CPU against 6.1, because the solver no longer steps down at 48 needless
 time points.
+
+On the extracted core
+---------------------
+
+With the extracted divider and trim DAC the ripple run at tt and 11.65 GHz stops with "Timestep too small"
+at 60 ns, an edge of the 100 MHz ripple pulse, in the divider's ``xq4``, and gives no figure. It did so in
+the CI runs of commits 6fdab98 (default solver) and 91c255a (KLU), so the solver is not the cause. The other
+five ripple runs read -36.3 to -38.1 dBc. The row stands in signoff/pending (sorrel_quad:spec:ripple) until
+the pulse's edges or the step control are changed and checked against a run that passes, as above.

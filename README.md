@@ -29,37 +29,35 @@ comparator are then powered down.
 
 ## Results
 
-The figures of `sorrel_quad` below are from the schematic netlists in `cells/` with estimated wire
-loads, simulated by `signoff run signoff/sorrel_quad.toml` in the CI run of commit 5ae1c46
-(2026-12-20, 95 minutes on 8 cores). The divider and trim DAC are drawn (`layout/core.py`), and
-`signoff run signoff/sorrel_core.toml` holds them to DRC, LVS and the row core_lock on their extracted
-netlists, but the benches of `sorrel_quad` do not run on the extracted core yet (signoff/pending,
-lock_on_extracted_core). The bench is the one that printed the figure, and the worst corner is given
-with the other two in parentheses where they differ.
+The figures of `sorrel_quad` below are from `signoff run signoff/sorrel_quad.toml` in the CI run of
+commit 91c255a (2026-12-21, 83 minutes on 8 cores), with the divider and the trim DAC taken from the
+extraction of their layouts (`layout/core.py`, parallel units merged by `layout/reduce.py`) and the other
+blocks from their schematics in `cells/`. The bench is the one that printed the figure, and the worst corner
+is given with the other two in parentheses where they differ.
 
 | Row | Limit | Worst (others) | Where | Bench | Status |
 |---|---|---|---|---|---|
-| cal_tt | ≥ 32 dB | 72.4 dB | tt | cal | met |
-| cal_irr | ≥ 32 dB | 69.8 dB (tt 72.4, fast 78.1) | slow | cal | met |
-| cal_unbalanced | ≥ 32 dB | 39.8 dB (tt 47.3 and 48.9, slow 50.0 and 61.7, fast +1 39.9) | fast, unbalance -1 | cal | met |
-| cal_unbalanced_before | ≤ 32 dB | 30.6 dB | slow, unbalance -1 | cal | met |
+| cal_tt | ≥ 32 dB | 55.2 dB | tt | cal | met |
+| cal_irr | ≥ 32 dB | 39.3 dB (tt 55.2, fast 55.2) | slow | cal | met |
+| cal_unbalanced | ≥ 32 dB | 37.2 dB (tt -1 48.9, slow 41.1 and 55.8, fast 39.0 and 42.2) | tt, unbalance +1 | cal | met |
+| cal_unbalanced_before | ≤ 32 dB | 31.0 dB (tt 30.5, fast 29.9) | slow, unbalance +1 | cal | met |
 | cal_cycles | ≤ 16 cycles | 14 | every corner | cal | met |
-| irr_before | reported | 67.7 dB (tt 71.5, fast 76.6) | slow | cal | stretch, reported |
-| irr_stretch | ≥ 40 dB | 69.8 dB (tt 72.4, fast 78.1) | slow | cal | met with I and Q balanced (stretch) |
-| irr_stretch_unbalanced | ≥ 40 dB | 39.8 dB (fast +1 39.9; tt and slow 47.3 or more) | fast, unbalance -1 | cal | missed at fast (stretch) |
-| power | ≤ 40 mW | 39.0 mW | tt | cal | met |
-| powerdown | ≤ 1 uA | 0.034 uA (tt 0.010, slow 0.014) | fast | cal | met |
-| vce | ≤ 1.5 V | 1.44 V (tt 1.35, slow 1.31) | fast | cal | met |
-| vce_quasi_static | ≤ 1.5 V | 1.28 V (tt 1.11, slow 1.11) | fast | powerup | met |
-| lock | ≤ 2 deg | 0.018 deg | slow, code 0, 10.3 GHz | lock | met |
-| quadrature | 0 to 180 deg | 81.3 to 98.7 deg | slow | lock | met |
-| swing | ≥ 300 mVpp | 410 mVpp (tt 435, slow 469) | fast, codes 0 and 63, 11.65 GHz | lock | met |
-| startup | ≤ 50 ns | 10.2 ns (tt 6.7, fast 4.8) | slow, codes 0 and 32, 10.3 GHz | lock | met |
-| vce_band | ≤ 1.5 V | 1.45 V (tt 1.36, slow 1.30) | fast, codes 0 and 63, 11.65 GHz | lock | met |
-| trim_span_low | ≥ 6 deg | 4.00 deg (tt 6.59, slow 7.08) | fast | trim | missed, pending |
-| trim_span_high | ≥ 6 deg | 4.04 deg (tt 6.54, slow 7.01) | fast | trim | missed, pending |
-| trim_step | ≤ 0.25 deg | 0.325 deg (slow 0.302, fast 0.285) | tt | trim | missed, pending |
-| ripple | ≤ -35 dBc | -38.2 dBc (tt -38.4, fast -38.6) | slow, 10.3 GHz | ripple | met |
+| irr_before | reported | 51.0 dB (tt 53.1, slow 54.6) | fast | cal | stretch, reported |
+| irr_stretch | ≥ 40 dB | 39.3 dB (tt 55.2, fast 55.2) | slow | cal | missed at slow (stretch) |
+| irr_stretch_unbalanced | ≥ 40 dB | 37.2 dB (fast +1 39.0; slow 41.1 or more, fast -1 42.2, tt -1 48.9) | tt, unbalance +1 | cal | missed at tt and fast (stretch) |
+| power | ≤ 40 mW | 38.7 mW | tt | cal | met |
+| powerdown | ≤ 1 uA | 0.038 uA (tt 0.007, slow 0.012) | fast | cal | met |
+| vce | ≤ 1.5 V | 1.44 V (tt 1.29, slow 1.28) | fast | cal | met |
+| vce_quasi_static | ≤ 1.5 V | 1.28 V (tt 1.05, slow 1.06) | fast | powerup | met |
+| lock | ≤ 2 deg | 0.262 deg (tt 0.213, slow 0.156) | fast, code 32, 10.3 GHz | lock | met |
+| quadrature | 0 to 180 deg | 82.9 to 96.7 deg | slow | lock | met |
+| swing | ≥ 300 mVpp | 410 mVpp (tt 436, slow 470) | fast, code 63, 11.65 GHz | lock | met |
+| startup | ≤ 50 ns | 19.5 ns (tt 17.2, slow 9.0) | fast, code 32, 10.3 GHz | lock | met |
+| vce_band | ≤ 1.5 V | 1.43 V (tt 1.30, slow 1.30) | fast | lock | met |
+| trim_span_low | ≥ 6 deg | 5.20 deg (tt 6.28, fast 5.99) | slow | trim | missed, pending |
+| trim_span_high | ≥ 6 deg | 5.40 deg (tt 6.07, fast 5.76) | slow | trim | missed, pending |
+| trim_step | ≤ 0.25 deg | 0.541 deg (slow 0.524, fast 0.514) | tt | trim | missed, pending |
+| ripple | ≤ -35 dBc | -36.3 dBc (slow -37.3, tt -36.7 at 10.3 GHz) | fast, 10.3 GHz | ripple | no figure at tt, 11.65 GHz, pending |
 | model_agree | ≤ 0.5 deg | not measured | | model | not built, pending |
 | mismatch_irr | ≥ 32 dB | not measured | | mismatch | not built, pending |
 | logic_bench | 0 failures | 0 | RTL | logic | met |
@@ -68,26 +66,28 @@ with the other two in parentheses where they differ.
 | flow_hold | ≥ 0 ns | 0.090 ns | fast Liberty corner | flow | met |
 | flow_route | 0 violations | 0 | routed | flow | met |
 
-Stretch rows gate nothing. irr_stretch judges the balanced case, where the loop has little to do, so
-the stretch is not called met on it alone: with I and Q 4 degrees apart (irr_stretch_unbalanced) the
-40 dB stretch is met at tt and slow and missed at fast, where the 0.17 dB amplitude imbalance that the
-limiters leave at the ends of the code range holds the rejection near 39.8 dB (signoff/pending,
-stretch_unbalanced_fast).
+The verdict of that run was SIGNOFF PASS for sorrel_core and SIGNOFF FAIL for sorrel_quad, whose one failure outside the pending list was the ripple row. The ripple run at tt and 11.65 GHz stopped with a time step too
+small at an edge of the ripple pulse and gave no figure (doc/notes/ripple_breakpoints.rst); the row was
+added to `signoff/pending` after the run, with no other change to what CI runs.
+
+On the extracted core the loop no longer ends within two codes of quadrature: the drawn trim DAC settles in
+10 to 15 ns at slow while the comparator decides 5 ns after each code change, so with I and Q balanced the
+loop ends at code 48 at slow (39.3 dB) and with them unbalanced up to 1.52 degrees from quadrature
+(doc/notes/trim_dac_drawn_settling.rst, signoff/pending). Stretch rows gate nothing; the README does not call
+the 40 dB stretch met.
 
 | Row of `sorrel_core` | Limit | Worst (others) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| core_lock | ≤ 2 deg | 0.044 deg (tt 0.002, fast 0.030) | slow | extracted divider and trim DAC | met |
+| core_lock | ≤ 2 deg | 0.054 deg (tt 0.031, slow 0.002) | fast | extracted divider and trim DAC | met |
 
-DRC of both cells has no errors and the trim DAC matches its schematic in LVS; the divider's LVS is open
-(signoff/pending), because its schematic still holds the estimated wire loads that `sorrel_quad`
-simulates. The planted layout fault `tests/faults/dac_unit_wrong_tail.patch` is caught.
+DRC of both cells has no errors, both merged extractions match their schematics and layouts in LVS, and the
+planted layout fault `tests/faults/dac_unit_wrong_tail.patch` is caught (same CI run).
 
 Two records are too long for CI. `doc/records/crossed_corners.md` holds every block testbench at the
 three locked corners and the four crossings of the specified ranges (cells of commit c34dfcd): the input
-buffer's injection misses its 600 mVpp budget at two crossings and the trim DAC's DC sweep does not
-converge at one. `doc/records/mismatch.md` is partial (4 of its 10 seeds a corner, no loop runs, cells of
-commit 17a869f): the DAC's carries stay within 0.06 LSB of one LSB, while the detector's I-Q skew reaches 6
-degrees against its 0.3 degree budget.
+buffer's injection missed its 600 mVpp budget at two crossings (since mended in part, signoff/pending) and
+the trim DAC's DC sweep does not converge at one. `doc/records/mismatch.md` is partial (4 of its 10 seeds a
+corner, no loop runs, schematic of commit 17a869f, before the detector was rebuilt for matching).
 
 Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design
@@ -114,21 +114,18 @@ The tests and the whole sign-off, as CI runs them:
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs the pinned Python packages,
 checks that the tools are present and runs `make check`.
 
-CI took 95 minutes on 8 cores on a clean clone of commit 5ae1c46, while three to four runs of the
-mismatch record shared the machine, against the 60 minutes that the project keeps to; the CI run of commit
-17a869f, with record runs at the lowest priority beside it and a lock bench that took longer, took 68
-minutes and stopped three runs early (doc/notes/ripple_breakpoints.rst). Almost all of it is `signoff run`
-(doc/notes/ci_time.rst, signoff/pending). The benches, with the CPU time of each run sampled from /proc
-while that CI ran (a lock run at tt takes 4.4 CPU-minutes alone and 6 to 7 with the machine full):
+CI took 83 minutes on 8 cores on a clean clone of commit 91c255a, against the 60 minutes that the
+project keeps to (signoff/pending, ci_time; doc/notes/ci_time.rst). Almost all of it is `signoff run`. The
+benches, with the CPU time of each run sampled from /proc while that CI ran, eight runs at a time:
 
 | Bench | Runs | Time points a run | Simulated | CPU-minutes a run |
 |---|---|---|---|---|
-| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 40,031 to 40,148 | 120 ns, steps of at most 3 ps | 6.0 to 7.9 |
-| ripple | 6 (3 corners, 2 band edges) | 47,839 to 48,101 | 143 ns, 3 ps | 8.3 to 10.7 |
-| trim | 3 | 64,048 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 12.1 to 14.8 |
-| cal | 9 (3 corners, unbalance 0, +1 and -1) | 87,585 to 94,231 | 237 ns, 4 ps, with the controller in Icarus | 20.9 to 27.4 |
-| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 5,251 | DC sweep of vcc up and down | 0.5 to 0.7 |
-| core (sorrel_core) | 3 | 20,028 | 100 ns, 5 ps, on the extracted divider and trim DAC | 9.6 to 11.2 |
+| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 40,031 to 40,145 | 120 ns, steps of at most 3 ps | 11.0 to 13.6 |
+| ripple | 6 (3 corners, 2 band edges) | 47,839 to 48,098 | 143 ns, 3 ps | 13.6 to 17.0 (5.6 in the run that stopped at 60 ns) |
+| trim | 3 | 64,048 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 19.6 to 21.5 |
+| cal | 9 (3 corners, unbalance 0, +1 and -1) | 59,764 to 60,656 | 237 ns, 4 ps, reltol 1e-3, with the controller in Icarus | 17.6 to 23.6 |
+| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 4,751 to 5,251 | DC sweep of vcc up and down | 0.9 to 1.2 |
+| core (sorrel_core) | 3 | 20,028 | 100 ns, 5 ps, on the extracted divider and trim DAC | 2.1 to 2.7 |
 | logic, reset | 1 each | | Icarus | |
 | flow | 1 | | OpenROAD | |
 
