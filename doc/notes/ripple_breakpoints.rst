@@ -53,3 +53,9 @@ at 60 ns, an edge of the 100 MHz ripple pulse, in the divider's ``xq4``, and giv
 the CI runs of commits 6fdab98 (default solver) and 91c255a (KLU), so the solver is not the cause. The other
 five ripple runs read -36.3 to -38.1 dBc. The row stands in signoff/pending (sorrel_quad:spec:ripple) until
 the pulse's edges or the step control are changed and checked against a run that passes, as above.
+
+Two scratch runs of that case, each with one change, both passed (``signoff sim`` by hand, commit 91c255a):
+ripple pulse edges of 300 ps in place of 100 ps, with the same 50 mVpp and 10 ns period, read -37.38 dBc,
+and a maximum step of 2.5 ps in place of 3 ps read -37.36 dBc. As above, a different step may pass by chance,
+while the slower edges also change what every ripple run drives; neither was run at the other corners or in
+CI, so the bench is unchanged.
