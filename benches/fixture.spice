@@ -2,11 +2,13 @@
 * the ripple steps between 0 and +ripple above a ramp that stops ripple/2 short, so that vcc never goes
 * below 0 V, where the cold HBT models fail their first operating point
 vvcc vcc_ramp 0 dc 0 pwl(0 0 {t_ramp} {vdd - ripple/2} {t_down} {vdd - ripple/2} {t_down + t_ramp} 0)
-* without ripple the source is a plain 0 V: the pulse's edges at every 5 ns, though of zero height, are time
-* points that the solver must hit, and the one 100 ps after the ramp's end stopped trapezoidal integration
-* with a time step too small at slow (doc/notes/ripple_breakpoints.rst)
+* the ripple's edges are smooth, 80 ps from 10 to 90 % as on a 100 ps linear edge and centred where that
+* edge is, because the corners of a pulse are time points that the solver must hit: one at 60 ns stopped the
+* extracted divider with a time step too small, and without ripple the source is a plain 0 V for the same
+* reason (doc/notes/ripple_breakpoints.rst); it starts from 0 V over the first nanosecond, because the
+* cold HBT models fail their first operating point with vcc a few millivolts above 0 V as well
 .if (ripple > 0)
-vripple vcc vcc_ramp dc 0 pulse(0 {ripple} 0 100p 100p 4.9n 10n)
+bripple vcc vcc_ramp v = {ripple}*0.5*(1 + tanh(43.7*sin(6.2831853e8*(time - 50p))))*min(time/1n, 1)
 .else
 vripple vcc vcc_ramp dc 0
 .endif

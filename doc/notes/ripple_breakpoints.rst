@@ -48,14 +48,46 @@ time points.
 On the extracted core
 ---------------------
 
-With the extracted divider and trim DAC the ripple run at tt and 11.65 GHz stops with "Timestep too small"
-at 60 ns, an edge of the 100 MHz ripple pulse, in the divider's ``xq4``, and gives no figure. It did so in
-the CI runs of commits 6fdab98 (default solver) and 91c255a (KLU), so the solver is not the cause. The other
-five ripple runs read -36.3 to -38.1 dBc. The row stands in signoff/pending (sorrel_quad:spec:ripple) until
-the pulse's edges or the step control are changed and checked against a run that passes, as above.
+With the extracted divider and trim DAC the ripple run at tt and 11.65 GHz stopped with "Timestep too small"
+at 60 ns, an edge of the 100 MHz ripple pulse, in the divider's ``xq4``, and gave no figure. It did so in
+the CI runs of commits 6fdab98 (default solver) and 91c255a (KLU), so the solver is not the cause.
 
-Two scratch runs of that case, each with one change, both passed (``signoff sim`` by hand, commit 91c255a):
-ripple pulse edges of 300 ps in place of 100 ps, with the same 50 mVpp and 10 ns period, read -37.38 dBc,
-and a maximum step of 2.5 ps in place of 3 ps read -37.36 dBc. As above, a different step may pass by chance,
-while the slower edges also change what every ripple run drives; neither was run at the other corners or in
-CI, so the bench is unchanged.
+Scratch copies of that deck, run to 63 ns with one change each on the netlists of commit 91c255a:
+
+============================================================  ===========================
+Change                                                        Result at 60 ns
+============================================================  ===========================
+none                                                          time step too small
+``method=gear``                                               passes
+``trtol=1``                                                   stopped by hand, no result
+maximum step 2.5 ps in place of 3 ps                          passes
+ripple from a smooth source with the pulse's edge times       passes
+============================================================  ===========================
+
+Earlier full runs of the same case passed with pulse edges of 300 ps (-37.38 dBc) and with a maximum step
+of 2.5 ps (-37.36 dBc). Slower edges change what the specification asks for, and a different step may pass
+by chance, so neither was kept.
+
+Fix
+~~~
+
+The ripple is a behavioural source, 0.5 x 50 mV x (1 + tanh(43.7 sin(2 pi 100 MHz (t - 50 ps)))). Each edge
+is centred where the pulse's edge was centred and takes 80 ps from 10 to 90 %, as a 100 ps linear edge does,
+so the bench still applies 100 ps edges, and the source has no corners for the solver to hit. It ramps in over
+the first nanosecond: the first version started at 3 mV, and both slow runs failed their first operating point
+("singular matrix" in the detector, then "Transient op failed"), which they pass with vcc at 0 V.
+
+All six ripple runs passed on the extracted core of commit 91c255a (``signoff sim signoff/sorrel_quad.toml
+ripple``, the slow runs again after the ramp-in was added):
+
+=======  ============  ============
+Corner   10.3 GHz      11.65 GHz
+=======  ============  ============
+tt       -36.65 dBc    -37.37 dBc
+slow     -37.33 dBc    -38.07 dBc
+fast     -36.28 dBc    -36.88 dBc
+=======  ============  ============
+
+The five cases that passed with the pulse in the CI run of commit 91c255a read within 0.006 dB of these
+(tt at 10.3 GHz -36.654 dBc, slow -37.321 and -38.062 dBc, fast -36.280 and -36.878 dBc), so the shape of the
+edge does not move the spur.
