@@ -42,7 +42,11 @@ xblock_qp shunt_qp 0 cap_cmim w={resistive_q} l={resistive_q}
 xblock_qn shunt_qn 0 cap_cmim w={resistive_q} l={resistive_q}
 
 * 100 MHz calibration clock with 100 ps edges, reset, and start after the divider has locked
-vclk clk_source 0 dc 0 pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)
+* the clock's edges are smooth, 80 ps from 10 to 90 % and centred at 5.05 ns and every 5 ns after, because
+* the corners of a pulse are time points that the solver must hit, and one at 60 ns stopped the extracted
+* divider with a time step too small (doc/notes/ripple_breakpoints.rst); unlike the pulse it is high for the
+* first 5 ns, while the controller is held in reset
+bclk clk_source 0 v = {vdd_logic}*0.5*(1 + tanh(43.7*sin(6.2831853e8*(time - 5.05n))))*min(time/1n, 1)
 rclk clk_source clk 50
 xclk_in clk_in clk drive 0 sg13g2_buf_1
 vreset reset 0 dc 0 pwl(0 0 20n 0 20.1n {vdd_logic})

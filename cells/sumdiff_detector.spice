@@ -129,16 +129,16 @@ xc_hold_s hold_s vss cap_cmim w=18u l=18u ; 0.5 pF, small-signal time constant C
 xc_hold_d hold_d vss cap_cmim w=18u l=18u
 
 * filters and level shift
-xr_f1_s hold_s filt_s vss rppd w=0.5u l=3.85u b=0 ; 2k, with xc_filt_s a pole near 0.1 ns against the 11 GHz ripple
-xr_f2_s filt_s s vss rppd w=0.5u l=3.85u b=0
-xr_div_s s vss vss rppd w=0.5u l=12.5u b=0 ; 6.5k, s at 0.62 of the hold level and 140 uA of bleed
-xc_filt_s filt_s vss cap_cmim w=6.8u l=6.8u ; 70 fF
-xc_out_s s vss cap_cmim w=11.5u l=11.5u ; 200 fF, keeps the comparator kickback near 0.1 V so s stays under 1.32 V
-xr_f1_d hold_d filt_d vss rppd w=0.5u l=3.85u b=0
-xr_f2_d filt_d d vss rppd w=0.5u l=3.85u b=0
-xr_div_d d vss vss rppd w=0.5u l=12.5u b=0
-xc_filt_d filt_d vss cap_cmim w=6.8u l=6.8u
-xc_out_d d vss cap_cmim w=11.5u l=11.5u
+xr_f1_s hold_s filt_s vss rppd w=2u l=15.95u b=0 ; 2.1k, with xc_filt_s a pole near 0.1 ns against the 11 GHz ripple
+xr_f2_s filt_s s vss rppd w=2u l=15.95u b=0
+xr_div_s s vss vss rppd w=2u l=49.9u b=0 ; 6.5k, s at 0.62 of the hold level and 140 uA of bleed, all three at w=2u because their ratio sets the null
+xc_filt_s filt_s vss cap_cmim w=6.63u l=6.63u ; 67 fF, 70 fF with the filter resistors
+xc_out_s s vss cap_cmim w=11.3u l=11.3u ; 193 fF, 200 fF with the resistors, keeps the comparator kickback near 0.1 V so s stays under 1.32 V
+xr_f1_d hold_d filt_d vss rppd w=2u l=15.95u b=0
+xr_f2_d filt_d d vss rppd w=2u l=15.95u b=0
+xr_div_d d vss vss rppd w=2u l=49.9u b=0
+xc_filt_d filt_d vss cap_cmim w=6.63u l=6.63u
+xc_out_d d vss cap_cmim w=11.3u l=11.3u
 
 * power-down clamps
 xm_cl_vint vint off vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; vint must never float up through header leakage

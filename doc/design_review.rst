@@ -300,8 +300,9 @@ by a reviewer who had no part in it.
      - doc/notes/crossed_corners.rst; signoff/pending (crossed_lo_buffer_injection)
 
 The reviewer of the detector change found the following, by reading, hand calculation and five runs of
-the detector's and the comparator's testbenches. The fixes proposed in rows 1 to 3 were not made in this
-change, so each stands open in signoff/pending.
+the detector's and the comparator's testbenches. The fixes proposed in rows 1 to 3 were not made in that
+change. The wider filter resistors of row 2 were made afterwards, and the coupling of row 1 was tried and not
+taken; what is still open stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +316,10 @@ change, so each stands open in signoff/pending.
        coupling capacitors put the input high-pass at 306 MHz, a 3.2 deg lead at 5.5 GHz, and the
        bases are now 46 % of that node, so the kit's 10 % area draw gives about 0.1 deg sigma there.
      - blocks the skew budget, erodes the stretch
-     - Not made: 30 fF coupling capacitors again and bias resistors of 60 kohm or more, which cut
-       that term 3 to 5 times. The rest needs more current per device.
+     - Tried later and not taken: 31 fF coupling capacitors with 60 kohm bias resistors moved the skew of
+       samples 10001 to 10003 by only 0.07 to 0.12 deg, and cost 46 % more pin load, 1.457 V of Vce at
+       fast and up to 0.5 deg of error at the first decision after wake-up. The rest needs more current
+       per device.
      - signoff/pending (mismatch_detector_skew); ``detector_skew`` of the mismatch record
    * - Offset sigma 3.8 deg at tt (up to 7.0 deg), mostly from the ratio of the output filter and
        divider resistors (w=0.5 um, 0.51 % ratio sigma, about 4.7 deg by calculation; +1.4 % on
@@ -324,10 +327,12 @@ change, so each stands open in signoff/pending.
        can clip against a trim range of about +-5 deg, and a hand model of the search put 1.6 % of
        samples at fast below 32 dB.
      - erodes a margin, near blocking for mismatch_irr at fast
-     - Not made: filter and divider resistors at w=2 um with the same values (0.09 % ratio sigma,
-       about 0.8 deg), which leaves about 2.4 deg sigma from the loads, rectifiers and
-       transconductors.
-     - signoff/pending (mismatch_detector_offset); loop runs of the mismatch record
+     - Made later: filter and divider resistors at w=2 um with the same values, and the filter
+       capacitors 3 and 7 fF smaller for the resistors' own. On samples 10001 to 10003 of seed 1 at tt
+       the offset went from 1.57, 2.32 and -2.64 deg to 1.27, 0.92 and -0.84 deg, with the slope, skew and
+       settling unchanged without mismatch.
+     - doc/notes/detector_matching.rst; signoff/pending (mismatch_detector_offset); loop runs of the
+       mismatch record
    * - The slope fell from 1.63 to 1.30 mV/deg at tt, and to 0.96 and 0.90 mV/deg at the smallest
        swings of fast and slow, so comparator and kT/C noise of about 0.3 mV is 0.24 to 0.35 deg a
        decision.
@@ -419,14 +424,24 @@ The first runs of every bench on the extracted core added the following.
        loop ends at code 48 at slow with I and Q balanced (39.3 dB) and 1.0 to 1.5 deg from quadrature with
        them unbalanced.
      - blocks the loop's residual and the stretch
-     - Not found within the session: stronger level shifters and shorter unit tracks left 14.6 ns over the
-       full scale, held by the shared bias lines. Drivers beside the switches and decoupled bias lines are
-       next.
+     - The switch gate lines drawn beside their own bit (13 to 26 fF instead of 114 to 151 fF), shifters
+       with a 2 um by 0.45 um latch pmos and 32 um pull-downs, bias tracks a free slot from switching ones,
+       unit tracks only as far as their units and the two tails apart: 5.85 ns from 31 to 32 and 11.0 ns
+       over the full scale at slow, and the loop's residual with unbalance +1 went from -1.00, -1.52 and
+       -0.93 deg to -0.18, -0.24 and -0.30 deg at slow, tt and fast. Switch drivers of their own were
+       tried and made it slower.
      - doc/notes/trim_dac_drawn_settling.rst; ``benches/blocks/trim_dac_step.sp`` on the extracted
-       netlist; signoff/pending (trim_dac_drawn_settling, stretch_rows)
+       netlist; rows ``cal_unbalanced`` and ``irr_stretch_unbalanced``
    * - A lock run takes 2 to 3 times as long on the extracted core, so the CI run of commit 6fdab98 passed
        60 minutes and its runs passed the 30-minute limit while other runs shared the machine.
      - verification gap
-     - The KLU solver, checked against the default on the core, cal and lock benches, and a 45-minute limit
-       on the lock, trim and ripple benches.
+     - The KLU solver, checked against the default on the core, cal and lock benches, a 45-minute limit
+       on the lock, trim and ripple benches, and a 4 ps step limit on the lock bench, checked against 3 ps.
      - doc/notes/ci_time.rst; signoff/pending (ci_time)
+   * - With the extracted core, runs stopped with a time step too small at corners of the bench's pulse
+       sources: the ripple run at tt and 11.65 GHz, then cal runs at a clock edge (trapezoidal at tt,
+       Gear at slow). A run that stops gives no figure and fails its rows.
+     - verification gap
+     - The ripple and the cal bench's clock come from smooth sources with the same 10 to 90 % edge times
+       and edge centres, which read the ripple spur within 0.006 dB of the pulse.
+     - doc/notes/ripple_breakpoints.rst; rows ``ripple`` and ``cal_unbalanced`` at every corner

@@ -42,10 +42,10 @@ KICK_PULLS = (("6u", "1u"), ("2u", "2u"))
 KICK_INVERTER = ("1u", "0.45u")
 SINK = ("5u", "1u")
 SINK_RESISTOR = ("1u", "7.42u")
-SHIFTER_NMOS = ("4u", "0.45u")
-LATCH_PMOS = ("0.5u", "1u")
-LOGIC_NMOS = ("0.5u", "0.13u")
-LOGIC_PMOS = ("1u", "0.13u")
+SHIFTER_NMOS = ("32u", "0.45u")
+LATCH_PMOS = ("2u", "0.45u")
+LOGIC_NMOS = ("2u", "0.13u")
+LOGIC_PMOS = ("4u", "0.13u")
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 FIXED_CELLS = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
@@ -490,6 +490,9 @@ BIT_COLUMNS = 19
 PITCH = 2.0
 TRACK_PITCH = 0.7
 RISER_PITCH = 1.0
+# bias and supply nets take the first tracks of a channel, a free slot away from nets that switch, and the
+# two tails, which move apart when the code changes, are a free slot apart
+QUIET = {"vcc", "vss", "vdd_logic", "ib", "vp", "vc", "vf"}
 
 
 def centroid_order(counts, rows, columns):
@@ -533,22 +536,42 @@ class Channels:
     def tap(self, name, net, x, y):
         self.taps.append((name, net, x, y))
 
+    def middle(self, net):
+        xs = [x for _, each, x, _ in self.taps if each == net]
+        return (min(xs) + max(xs)) / 2
+
     def tracks(self):
         found = {}
         for name, (edge, downward) in self.channels.items():
-            nets = sorted({net for channel, net, *_ in self.taps if channel == name})
+            nets = sorted({net for channel, net, *_ in self.taps if channel == name}, key=lambda net: (net not in QUIET, net))
+            slot = 0
             for k, net in enumerate(nets):
-                found[name, net] = edge - (1.0 + k * TRACK_PITCH) * (1 if downward else -1)
+                if k and ((net not in QUIET and nets[k - 1] in QUIET) or (net == "itail_b" and "itail_a" in nets)):
+                    slot += 1
+                found[name, net] = edge - (1.0 + slot * TRACK_PITCH) * (1 if downward else -1)
+                slot += 1
         return found
 
-    def route(self, bank, ports):
+    def route(self, bank, ports, local=()):
+        """Risers in the bank, except for the nets in local, whose risers stand beside their own devices."""
         draw, tracks = self.draw, self.tracks()
         spread = {}
         for (name, net), y in tracks.items():
             spread.setdefault(net, []).append(name)
         wanted = sorted({net for net, names in spread.items() if len(names) > 1} | {net for net, *_ in self.fixed} | set(ports),
-                        key=lambda net: (net not in ports, net))
+                        key=lambda net: (net not in ports, ports.index(net) if net in ports else 0, net))
+        beside = [net for net in wanted if net in local and net not in ports]
+        wanted = [net for net in wanted if net not in beside]
         self.risers = {net: bank + k * RISER_PITCH for k, net in enumerate(wanted)}
+        # a local riser stands over the middle of its net's taps, at least a riser pitch from the one before it
+        last = None
+        for net in sorted(beside, key=lambda net: self.middle(net)):
+            x = snap(self.middle(net))
+            if last is not None and x < last + RISER_PITCH:
+                x = snap(last + RISER_PITCH)
+            if x > bank - RISER_PITCH:
+                raise SystemExit(f"trim_dac: the riser of {net} reaches the bank")
+            self.risers[net] = last = x
         for (name, net), y in tracks.items():
             xs = [x for channel, each, x, _ in self.taps if channel == name and each == net]
             if net in self.risers:
@@ -624,8 +647,13 @@ def unit_array(draw, kit, channels, bands, nets):
         source_y = top - 1.3 - band.source_width
         cascode_y = source_y - 8.1 - band.cascode_width
         s_tracks = {group: source_y - 1.6 - k * TRACK_PITCH for k, group in enumerate(band.groups)}
-        c_tracks = {group: cascode_y - 1.6 - k * TRACK_PITCH for k, group in enumerate(band.groups)}
+        # the reference's cascode drain is the band's gate net, so its track comes first, next to the static
+        # cascode bar, and a free slot keeps it from the tracks that move when the code changes
+        slots = sorted(band.groups, key=lambda group: nets[group][1] != band.gate)
+        c_tracks = {group: cascode_y - 1.6 - (k + 2 * (k > 0) + (nets[group][1] == "itail_b")) * TRACK_PITCH
+                    for k, group in enumerate(slots)}
         active_row = 0 < local <= band.rows
+        placed = {}
         for column in range(band.columns + 2):
             x = column * pitch
             group = band.order.get((local - 1, column - 1)) if active_row and 0 < column <= band.columns else None
@@ -661,6 +689,7 @@ def unit_array(draw, kit, channels, bands, nets):
             draw.via1(cs, s_tracks[group])
             draw.wire("m1", [(cd, ld[1]), (cd, c_tracks[group])], 0.16)
             draw.via1(cd, c_tracks[group])
+            placed.setdefault(group, []).extend((ds, cs, cd))
 
         # poly bars contacted beyond the right-hand dummies
         if active_row:
@@ -674,11 +703,15 @@ def unit_array(draw, kit, channels, bands, nets):
                 draw.box("m1", end - 0.2, (y0 + y1) / 2 - 0.2, end + 0.2, (y0 + y1) / 2 + 0.2)
                 draw.via(end, (y0 + y1) / 2, "m1", "m2", 0.4, 0.4)
                 channels.fixed.append((net, end, (y0 + y1) / 2))
+            # tracks only in the rows that hold their group and only as far as its units, because full tracks in every
+            # row loaded the cascode drains of the small bits with 0.25 pF, which slowed the drawn DAC's steps
             for group in band.groups:
+                if group not in placed:
+                    continue
                 riser = risers[group]
-                draw.wire("m2", [(riser, s_tracks[group]), (right, s_tracks[group])], 0.3)
+                draw.wire("m2", [(riser, s_tracks[group]), (max(placed[group]) + 0.15, s_tracks[group])], 0.3)
                 draw.via(riser, s_tracks[group], "m2", "m3", 0.4, 0.4)
-                draw.wire("m2", [(0.0, c_tracks[group]), (right, c_tracks[group])], 0.3)
+                draw.wire("m2", [(min(placed[group]) - 0.15, c_tracks[group]), (right, c_tracks[group])], 0.3)
                 channels.fixed.append((nets[group][1], right, c_tracks[group]))
                 sources.setdefault(group, []).append(s_tracks[group])
         top -= 1.3 + band.source_width + 8.1 + band.cascode_width + 7.9
@@ -734,8 +767,7 @@ def dac_rows():
                      (switches[bit], {"d": "itail_b", "g": f"h{bit}", "s": f"c{bit}"}),
                      (latch, {"d": f"h{bit}", "g": f"hb{bit}", "s": "vcc"}),
                      (latch, {"d": f"hb{bit}", "g": f"h{bit}", "s": "vcc"})]
-        if bit in (1, 3, 5):
-            pmos_row.append(("ntap", "vcc"))
+        pmos_row.append(("ntap", "vcc"))
     pmos_row += [(bias, {"d": "vc", "g": "vc", "s": "vcc"})] * CASCODE_BIAS_FINGERS + [("ntap", "vcc")]
     unit = key("pmosHV", UNIT)
     for node, units in zip(("vp", "vc"), KICK_SENSE_UNITS):
@@ -801,7 +833,7 @@ def trim_dac(library, kit):
         down = {net for _, wiring in entries for terminal, net in (wiring.items() if isinstance(wiring, dict) else [("tap", wiring)])
                 if terminal not in ("g", "plus")}
         height = row_height(kit, parts)
-        low = cursor - (1.0 + len(up) * TRACK_PITCH) - height
+        low = cursor - (1.0 + (len(up) + 2) * TRACK_PITCH) - height
         channels.channel(name + "_up", low + height, downward=False)
         channels.channel(name + "_down", low - 1.0, downward=True)
         x = 0.0
@@ -816,18 +848,22 @@ def trim_dac(library, kit):
                 draw.box("nwell", left - 0.6, low - 0.7, x - 0.8, top + 0.5)
             x += 1.0
         widest = max(widest, x)
-        cursor = low - 1.0 - (1.0 + len(down) * TRACK_PITCH) - 1.0
+        cursor = low - 1.0 - (1.0 + (len(down) + 2) * TRACK_PITCH) - 1.0
 
     bank = widest + 1.0
-    ends = channels.route(bank, PORTS["trim_dac"])
+    # the switch gate lines and the shifters' second inputs stay beside their bit's devices: routed to the bank they
+    # carried 114 to 151 fF each on the extraction and ran beside the bias tracks (doc/notes/trim_dac_drawn_settling.rst)
+    local = {f"{net}{bit}" for net in ("h", "hb", "cb") for bit in range(len(BIT_UNITS))}
+    ends = channels.route(bank, PORTS["trim_dac"], local)
     for port in PORTS["trim_dac"]:
         draw.label(port, "m3", channels.risers[port], ends[port][1])
     return draw
 
 
+# the trim DAC's risers stand in this order, with the reference between static nets and the two tails apart
 PORTS = {
     "divider": ("vcc", "vss", "inj_p", "inj_n", "itail_a", "itail_b", "i_p", "i_n", "q_p", "q_n"),
-    "trim_dac": ("vcc", "vss", "vdd_logic", "ib", "code0", "code1", "code2", "code3", "code4", "code5", "itail_a", "itail_b"),
+    "trim_dac": ("code0", "code1", "code2", "code3", "code4", "code5", "vdd_logic", "itail_a", "vss", "ib", "vcc", "itail_b"),
 }
 
 

@@ -29,16 +29,16 @@ vhold_n hold_n 0 pwl(0 0 10n {(cm+0.05/2)*21/13} 25n {(cm+0.05/2)*21/13} 25.02n 
 + {(cm-0.01/2)*21/13} 115.02n {(cm+0.01/2)*21/13} 125n {(cm+0.01/2)*21/13} 125.02n {(cm-0.0001/2)*21/13} 135n
 + {(cm-0.0001/2)*21/13} 135.02n {(cm+0.0001/2)*21/13} 145n {(cm+0.0001/2)*21/13} 145.02n {(cm-0.2/2)*21/13} 155n
 + {(cm-0.2/2)*21/13} 155.02n {(cm+0.2/2)*21/13} 170n {(cm+0.2/2)*21/13} 170.02n {cm*21/13} 185n {cm*21/13} 185.02n 0)
-xr_f1_p hold_p filt_p 0 rppd w=0.5u l=3.85u b=0
-xr_f2_p filt_p inp 0 rppd w=0.5u l=3.85u b=0
-xr_div_p inp 0 0 rppd w=0.5u l=12.5u b=0
-xc_filt_p filt_p 0 cap_cmim w=6.8u l=6.8u
-xc_out_p inp 0 cap_cmim w=11.5u l=11.5u
-xr_f1_n hold_n filt_n 0 rppd w=0.5u l=3.85u b=0
-xr_f2_n filt_n inn 0 rppd w=0.5u l=3.85u b=0
-xr_div_n inn 0 0 rppd w=0.5u l=12.5u b=0
-xc_filt_n filt_n 0 cap_cmim w=6.8u l=6.8u
-xc_out_n inn 0 cap_cmim w=11.5u l=11.5u
+xr_f1_p hold_p filt_p 0 rppd w=2u l=15.95u b=0
+xr_f2_p filt_p inp 0 rppd w=2u l=15.95u b=0
+xr_div_p inp 0 0 rppd w=2u l=49.9u b=0
+xc_filt_p filt_p 0 cap_cmim w=6.63u l=6.63u
+xc_out_p inp 0 cap_cmim w=11.3u l=11.3u
+xr_f1_n hold_n filt_n 0 rppd w=2u l=15.95u b=0
+xr_f2_n filt_n inn 0 rppd w=2u l=15.95u b=0
+xr_div_n inn 0 0 rppd w=2u l=49.9u b=0
+xc_filt_n filt_n 0 cap_cmim w=6.63u l=6.63u
+xc_out_n inn 0 cap_cmim w=11.3u l=11.3u
 
 * clock from the logic, 100 MHz, then held low
 vclk clk_src 0 pwl(0 0 20n 0 20.03n {vdd_logic} 25n {vdd_logic} 25.03n 0 30n 0 30.03n {vdd_logic} 35n {vdd_logic} 35.03n

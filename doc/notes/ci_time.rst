@@ -58,5 +58,23 @@ took 3.8 CPU-minutes on the extracted netlists against 2.3 on the schematics bes
    benches also get a 45-minute limit, because a run of 15 to 25 CPU-minutes passes 30 minutes of wall time on
    a full machine.
 
+The landing CI run of commit 80179cc took 71 minutes. In the CI run of commit 91c255a the runs started in the
+order of the rows, so the six cal runs with I and Q moved apart, which belong to a row of the project's own file,
+started last, 54 to 57 minutes in, and held the run up for 20 minutes more while two cores stood idle.
+
+7. The lock bench with a maximum time step of 4 ps in place of 3 ps, which cuts its time points from about
+   40,000 to 28,400. Against the 3 ps runs of the CI run of commit 91c255a (fast, code 0, 10.3 GHz and slow,
+   code 63, 11.65 GHz) the lag of Q read 84.413 against 84.286 deg and 93.438 against 93.488 deg, the drift
+   0.058 against 0.060 deg and 0.120 against 0.109 deg, the swing within 0.7 mV, the largest Vce within
+   0.4 mV and the lock time 17.592 against 17.592 ns and 4.858 against 5.202 ns. Kept. Moving the supplies'
+   fall from 90 to 80 ns as well, which puts the drift window at 60 to 80 ns, raised the drift to 0.485 and
+   0.203 deg, because the phase is still settling there at slow; not kept.
+8. Gear integration for the cal bench, tried because trapezoidal integration stopped the extracted divider
+   with a time step too small at a clock edge (tt, unbalance +1) once the trim DAC of attempt 4 in
+   doc/notes/trim_dac_drawn_settling.rst was in. It costs time (at fast with unbalance +1, 65,363 time points
+   and 23 minutes against 59,886 and 19 minutes with trapezoidal integration, side by side on the same
+   machine) and stopped in its turn at slow with unbalance +1, at a clock edge at 225 ns. Not kept: the
+   clock became a smooth source instead (doc/notes/ripple_breakpoints.rst).
+
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
 14 cycles, so a cal run cannot be shorter than about 230 ns).

@@ -180,3 +180,75 @@ The offset is now 0.2 to 7.0 degrees in size at tt, against 0.03 to 10.0 before.
 while the raw phase error plus the offset stays inside the trim range of about 6 degrees, so the largest offsets
 still cost range. With these offsets the testbench's comparator calls at 0.5 degrees either side of quadrature are
 wrong by design, so wrong_calls reads up to 8 in the mismatch runs, against 0 without mismatch.
+
+Output filter resistors
+-----------------------
+
+The filter and divider resistors of each channel, xr_f1, xr_f2 and xr_div, set the share of the hold level that
+reaches s and d, so a mismatch of their ratio moves the null as a phase error does. At 0.5 um they gave most of the
+offset of the samples above. They are now drawn 2 um wide, 15.95 and 49.9 um long, which gives 2.10k and 6.48k from
+the kit's rppd at typical, within 0.1 % of the former values. The wider resistors bring 3.5 fF more to filt_s and 7.0
+fF more to s, so xc_filt_s and xc_out_s were cut from 70 to 67 fF and from 200 to 193 fF, which keeps the total at
+each node and with it every time constant of the filter. The d channel is the same.
+
+Without mismatch the testbench gave the following (``python3 -m sorrel.run benches/blocks/sumdiff_detector_phase.sp
+--corner C``, schematic, former and new cell on the same machine).
+
+===========================  =================  =================  =================
+Figure                       tt former, now     slow former, now   fast former, now
+===========================  =================  =================  =================
+slope, Q straight (mV/deg)   1.299, 1.298       1.468, 1.467       1.156, 1.156
+skew_deg                     -0.0017, -0.0017   -0.0026, -0.0026   -0.0007, -0.0007
+offset_deg                   -0.0003, -0.0003   -0.0003, -0.0003   -0.0002, -0.0002
+wake_err_deg                 -0.0005, -0.0005   -0.0020, -0.0020   -0.0010, -0.0010
+settle_ns                    3.30, 3.30         3.67, 3.67         3.38, 3.38
+wrong_calls                  0, 0               0, 0               0, 0
+cal_current_ma               1.496, 1.496       1.449, 1.449       1.571, 1.571
+pd_current_ua                0.0001, 0.0001     0.0008, 0.0008     0.0014, 0.0014
+vce_max (V)                  1.281, 1.281       1.269, 1.269       1.304, 1.304
+s_cm (V)                     0.847, 0.847       0.715, 0.714       0.972, 0.972
+===========================  =================  =================  =================
+
+The input load testbench gave 9.31 fF on and 8.99 fF off at tt, equal on I and Q, as before.
+
+With the kit's mismatch on, the samples of seed 1 at tt gave the following (``signoff sim records/mismatch.toml
+sampled_detector --samples N --seed 1 --corner tt -j 1``). Samples 10001 and 10002 of the former cell match those of
+the Results section.
+
+======  ========================  ==========================
+Sample  skew former, now (deg)    offset former, now (deg)
+======  ========================  ==========================
+10001   0.011, 0.011              1.569, 1.273
+10002   0.553, 0.551              2.321, 0.918
+10003   -0.218, -0.219            -2.638, -0.841
+======  ========================  ==========================
+
+Only three of the ten samples of the seed were run on each cell, because a sample takes about 8 CPU-minutes, and slow
+and fast were not run with mismatch.
+
+Input coupling
+--------------
+
+Coupling capacitors of 31 fF with bias resistors of 60k (rppd, 0.5 by 118 um) were tried together with the filter
+change above. They move the input high-pass from about 320 to 56 MHz and its phase advance at 5.5 GHz from 3.3 to 0.6
+degrees, and the base sees 0.66 of the pin swing instead of 0.52. On samples 10001 to 10003 the skew was -0.108, 0.461
+and -0.148 degrees, against 0.011, 0.551 and -0.219 degrees with the filter change alone. That is a move of 0.07 to
+0.12 degrees on each sample, about the 0.1 degrees that the Design review put on the phase advance, and most of the
+skew stays, as the earlier cut with 30 fF in Remaining skew had shown. The offset fell further, to 0.735, 0.292 and
+-0.510 degrees against 1.273, 0.918 and -0.841. The costs, without mismatch:
+
+===============================  ===================================================
+Figure                           filter change alone, with the input coupling too
+===============================  ===================================================
+cin_max_ff at tt                 9.31, 13.63
+slope at tt, slow, fast          1.30, 1.47, 1.16 and 1.47, 1.63, 1.35 mV/deg
+vce_max at fast                  1.304, 1.457 V
+wake_err_deg at tt, slow, fast   -0.0005, -0.0020, -0.0010 and -0.26, -0.50, -0.13
+cal_current_ma at tt             1.496, 1.468
+===============================  ===================================================
+
+The larger pin load stays equal on I and Q. The 60k bias resistors bring 5.7 fF of their own to each base and drop
+three times the base current, which takes about 2 % from each transconductor. The null at the first decision, 15 ns
+after det_en, moved by up to half a degree, for a cause not traced, and the Vce margin at fast fell to 43 mV with no
+crossing run. The input coupling therefore stays at 13 fF and 20k until the Vce at the fast crossings and the wake-up
+are understood.

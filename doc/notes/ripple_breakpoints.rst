@@ -91,3 +91,27 @@ fast     -36.28 dBc    -36.88 dBc
 The five cases that passed with the pulse in the CI run of commit 91c255a read within 0.006 dB of these
 (tt at 10.3 GHz -36.654 dBc, slow -37.321 and -38.062 dBc, fast -36.280 and -36.878 dBc), so the shape of the
 edge does not move the spur.
+
+The cal bench's clock
+---------------------
+
+With the trim DAC of attempt 4 in doc/notes/trim_dac_drawn_settling.rst, the cal run at tt with unbalance +1
+stopped with "Timestep too small" at 60 ns in the divider's ``xq3``, where the clock pulse falls (and the start
+signal rises). Scratch copies run to 63 or 75 ns with one change each:
+
+============================================================  ===========================
+Change                                                        Result at 60 ns
+============================================================  ===========================
+none                                                          time step too small
+``itl4=100``                                                  time step too small
+``rshunt=1e12``                                               time step too small
+start at 62 ns instead of 60 ns                               time step too small
+maximum step 3.9 ps in place of 4 ps                          passes
+``method=gear``                                               passes
+clock from a smooth source with the pulse's edge times         passes
+============================================================  ===========================
+
+Gear integration passed this case but stopped the run at slow with unbalance +1 at a clock edge at 225 ns, in
+the receiver model's ``xquad_i.xq7``. The clock is now a smooth source like the ripple, with edges of 80 ps from
+10 to 90 % centred where the pulse's edges were centred. Every stop recorded here, before and after, was at a
+corner of a pulse or piecewise-linear source.

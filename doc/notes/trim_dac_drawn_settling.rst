@@ -65,8 +65,50 @@ Attempt
    took 14.6 ns, held by the bias lines. The cal bench at slow with unbalance +1 on this netlist stopped at
    50 ns with 'timestep too small' in the quad load model. Not kept.
 
-What is left to try: switch drivers of their own beside each switch pair, so that the long lines carry only
-the shifter's input; the bit and cascode bias lines decoupled to vcc right at the units and fed through a
-resistor, so that a switching event does not reach the reference; and the comparator's decision later in
-the clock cycle. signoff/pending lists the case (trim_dac_drawn_settling) until one of them holds the loop's
-residual within two codes on the extracted core.
+2. The switch gate lines (h, hb) and the shifters' second inputs (cb) routed beside their own bit instead of
+   to the riser bank, which took their wiring from 114 to 151 fF to 13 to 26 fF, and the bias nets given the
+   first tracks of every channel and of every unit row, a free slot away from nets that switch (the coupling
+   of c5 to vp went from 107 to 4 fF, that of hb5 to vc from 16 to 0.1 fF). With the shifters of the schematic
+   the step from 31 to 32 settled in 7.5 to 7.6 ns and the full-scale step in 12.8 to 13.8 ns at slow. The waveforms
+   showed why: h5 still rose 5 to 7 ns after the code edge, because the 0.5 by 1 um latch pmos charges the
+   switch gate itself. Not kept alone.
+3. Two inverters between each latch node and its switch gate (1 um, then 4 um pmos and 2 um nmos). The latch
+   nodes then reach both device rows, so they carried 33 fF, and the weak latch pmos still set the timing:
+   7.2 ns for 31 to 32 and 14.4 ns over the full scale at slow. Not kept.
+4. Attempt 1's shifters on attempt 2's routing, with the tracks confined to the rows and extent of their
+   units and the two tails a free slot apart in every channel, in the fixed halves' rows and in the riser bank
+   (the coupling of itail_a to itail_b went from 121 to 40 fF). DRC, LVS, the layout fault and core_lock pass
+   (``signoff run signoff/sorrel_core.toml``), and the area stays at 90330 um2. Kept.
+
+Settling of the extracted block after attempt 4 (``benches/blocks/trim_dac_step.sp`` with the merged extraction,
+``python3 -m sorrel.run``):
+
+=======  ===============  ===============  ================  ==================
+Corner   31 to 32 (ns)    32 to 31 (ns)    31 to 0 (ns)      full scale (ns)
+=======  ===============  ===============  ================  ==================
+slow     5.85             3.96             9.63              11.0
+tt       3.39             2.69             8.23              9.32
+fast     1.98             3.25             7.12              8.10
+=======  ===============  ===============  ================  ==================
+
+The latch now settles within 3 to 4 ns of the code edge at slow. What remains of the large steps is the
+divider's tail mirror: its input moves by 290 mV over a full-scale step and settles with the 3 ns time constant
+of the capacitor on its degeneration, and the DAC's output wiring and cascode drains (itail_a 143 fF, itail_b
+162 fF) follow it, which shows as a slow tail in the DAC's current. The loop's large steps come first in each
+search, where the phase is far from quadrature, so they are not the ones that set its residual.
+
+With this DAC the loop ends within two codes of quadrature where it did not before. Cal runs with unbalance
++1 on the extracted core (``signoff sim signoff/sorrel_quad.toml cal --at unbalance=1``, with the detector's
+former filter resistors and the pulse clock):
+
+=======  ===================================  ===================================
+Corner   before (CI run of commit 91c255a)    with attempt 4
+=======  ===================================  ===================================
+slow     -1.00 deg, 41.1 dB, code 3           -0.18 deg, 55.3 dB, code 6
+tt       -1.52 deg, 37.2 dB, code 3           -0.24 deg, 47.3 dB, code 6 (Gear integration)
+fast     -0.93 deg, 39.0 dB, code 3           -0.30 deg, 42.0 dB, code 5
+=======  ===================================  ===================================
+
+The tt run with trapezoidal integration stopped at a clock edge, so the clock of the cal bench became a smooth
+source (doc/notes/ripple_breakpoints.rst). At fast the same case with Gear integration ended at code 4, -0.41 deg
+and 40.5 dB, one code from the trapezoidal run. The other cases are in the CI run that follows the change.
