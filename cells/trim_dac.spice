@@ -55,71 +55,71 @@ xms0 s0 vp vcc vcc sg13_hv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 xmc0 c0 vc s0 vcc sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; cascode
 xmsa0 itail_a hb0 c0 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; switch, with its gate at vss it sees 1.7 V of |Vgs| and drops a few mV
 xmsb0 itail_b h0 c0 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; as xmsa0
-xmi0n cb0 code0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; inverter for the shifter's second input, sized for its 32 um gate
-xmi0p cb0 code0 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xml0a hb0 code0 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u ; flips the latch from 1.08 V at -40 C
-xml0b h0 cb0 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml0c h0 hb0 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; latch, no static current; a 0.5 by 1 um pmos took 15 ns to lift a drawn switch gate at slow
-xml0d hb0 h0 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmi0n cb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; inverter for the shifter's second input
+xmi0p cb0 code0 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xml0a hb0 code0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; wide enough to flip the latch from 1.08 V at -40 C
+xml0b h0 cb0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml0c h0 hb0 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; weak latch, no static current
+xml0d hb0 h0 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * bit 1
 xms1 s1 vp vcc vcc sg13_hv_pmos w=4u l=3u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u ; 2 units
 xmc1 c1 vc s1 vcc sg13_hv_pmos w=3u l=0.45u ng=2 as=0.87p ad=0.87p ps=7.16u pd=7.16u
 xmsa1 itail_a hb1 c1 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmsb1 itail_b h1 c1 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmi1n cb1 code1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmi1p cb1 code1 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xml1a hb1 code1 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml1b h1 cb1 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml1c h1 hb1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xml1d hb1 h1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmi1n cb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmi1p cb1 code1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xml1a hb1 code1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml1b h1 cb1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml1c h1 hb1 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xml1d hb1 h1 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * bit 2
 xms2 s2 vp vcc vcc sg13_hv_pmos w=8u l=3u ng=4 as=2.32p ad=2.32p ps=18.32u pd=18.32u ; 4 units
 xmc2 c2 vc s2 vcc sg13_hv_pmos w=6u l=0.45u ng=4 as=1.74p ad=1.74p ps=14.32u pd=14.32u
 xmsa2 itail_a hb2 c2 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmsb2 itail_b h2 c2 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmi2n cb2 code2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmi2p cb2 code2 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xml2a hb2 code2 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml2b h2 cb2 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml2c h2 hb2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xml2d hb2 h2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmi2n cb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmi2p cb2 code2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xml2a hb2 code2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml2b h2 cb2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml2c h2 hb2 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xml2d hb2 h2 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * bit 3
 xms3 s3 vp vcc vcc sg13_hv_pmos w=16u l=3u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u ; 8 units
 xmc3 c3 vc s3 vcc sg13_hv_pmos w=12u l=0.45u ng=8 as=3.48p ad=3.48p ps=28.64u pd=28.64u
 xmsa3 itail_a hb3 c3 vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmsb3 itail_b h3 c3 vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmi3n cb3 code3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmi3p cb3 code3 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xml3a hb3 code3 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml3b h3 cb3 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml3c h3 hb3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xml3d hb3 h3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmi3n cb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmi3p cb3 code3 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xml3a hb3 code3 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml3b h3 cb3 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml3c h3 hb3 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xml3d hb3 h3 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * bit 4
 xms4 s4 vp vcc vcc sg13_hv_pmos w=32u l=3u ng=16 as=9.28p ad=9.28p ps=73.28u pd=73.28u ; 16 units
 xmc4 c4 vc s4 vcc sg13_hv_pmos w=24u l=0.45u ng=16 as=6.96p ad=6.96p ps=57.28u pd=57.28u
 xmsa4 itail_a hb4 c4 vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xmsb4 itail_b h4 c4 vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xmi4n cb4 code4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmi4p cb4 code4 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xml4a hb4 code4 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml4b h4 cb4 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml4c h4 hb4 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xml4d hb4 h4 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmi4n cb4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmi4p cb4 code4 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xml4a hb4 code4 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml4b h4 cb4 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml4c h4 hb4 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xml4d hb4 h4 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * bit 5
 xms5 s5 vp vcc vcc sg13_hv_pmos w=64u l=3u ng=32 as=18.56p ad=18.56p ps=146.6u pd=146.6u ; 32 units
 xmc5 c5 vc s5 vcc sg13_hv_pmos w=48u l=0.45u ng=32 as=13.92p ad=13.92p ps=114.6u pd=114.6u
 xmsa5 itail_a hb5 c5 vcc sg13_hv_pmos w=16u l=0.45u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 xmsb5 itail_b h5 c5 vcc sg13_hv_pmos w=16u l=0.45u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-xmi5n cb5 code5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmi5p cb5 code5 vdd_logic vdd_logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xml5a hb5 code5 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml5b h5 cb5 vss vss sg13_hv_nmos w=32u l=0.45u ng=1 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-xml5c h5 hb5 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xml5d hb5 h5 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmi5n cb5 code5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmi5p cb5 code5 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xml5a hb5 code5 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml5b h5 cb5 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xml5c h5 hb5 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xml5d hb5 h5 vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 .ends trim_dac

@@ -42,10 +42,10 @@ KICK_PULLS = (("6u", "1u"), ("2u", "2u"))
 KICK_INVERTER = ("1u", "0.45u")
 SINK = ("5u", "1u")
 SINK_RESISTOR = ("1u", "7.42u")
-SHIFTER_NMOS = ("32u", "0.45u")
-LATCH_PMOS = ("2u", "0.45u")
-LOGIC_NMOS = ("2u", "0.13u")
-LOGIC_PMOS = ("4u", "0.13u")
+SHIFTER_NMOS = ("4u", "0.45u")
+LATCH_PMOS = ("0.5u", "1u")
+LOGIC_NMOS = ("0.5u", "0.13u")
+LOGIC_PMOS = ("1u", "0.13u")
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 FIXED_CELLS = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"

@@ -78,7 +78,17 @@ Attempt
 4. Attempt 1's shifters on attempt 2's routing, with the tracks confined to the rows and extent of their
    units and the two tails a free slot apart in every channel, in the fixed halves' rows and in the riser bank
    (the coupling of itail_a to itail_b went from 121 to 40 fF). DRC, LVS, the layout fault and core_lock pass
-   (``signoff run signoff/sorrel_core.toml``), and the area stays at 90330 um2. Kept.
+   (``signoff run signoff/sorrel_core.toml``), and the area stays at 90330 um2. The figures below and the
+   loop runs after them are of this attempt. Not kept: in the CI run of commit 6872af6 the trim bench's DC
+   sweep of the 64 codes lost 1 to 9 operating points at each corner and the powerup bench's sweep of vcc
+   stopped at three of its six runs, so those rows had no figures. The same DC sweep at slow had no failure
+   with the former DAC in place of the new one, 9 with the new one, and 1 and 2 with its latch pmos at
+   0.5 by 1 um and 1 by 0.45 um, so the stronger cross-coupled latch and its wide pull-downs cost the
+   operating point its convergence.
+5. Attempt 4's routing with the shifters, latches and code inverters of the schematic, whose operating points
+   converged in every CI run before. DRC and LVS pass and the area is 86738 um2. At slow the extracted block
+   settles in 6.83 ns from 31 to 32, 7.62 ns from 32 to 31, 10.2 ns from 31 to 0 and 11.5 ns over the full
+   scale. Kept; its loop figures are those of the CI run that follows it.
 
 Settling of the extracted block after attempt 4 (``benches/blocks/trim_dac_step.sp`` with the merged extraction,
 ``python3 -m sorrel.run``):
