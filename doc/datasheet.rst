@@ -119,13 +119,13 @@ detector on or flips q_inv, which leaves 15 ns to settle.
 .. figure:: img/cal_tt.png
 
    Calibration at typical with I and Q moved about 4 degrees apart at the pins (cal bench, unbalance +1,
-   extracted divider and trim DAC, CI run of commit 91c255a). Drawn by ``python3 -m sorrel.plots cal`` from
+   extracted divider and trim DAC, CI run of commit 112a875). Drawn by ``python3 -m sorrel.plots cal`` from
    that run.
 
 Performance
 -----------
 
-The figures below are from the CI run of commit 91c255a (``signoff run signoff/sorrel_quad.toml``), with the
+The figures below are from the CI run of commit 112a875 (``signoff run signoff/sorrel_quad.toml``), with the
 divider and the trim DAC taken from the extraction of their layouts and the other blocks from their
 schematics. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and fast is ff with 2.625 V and 85 C,
 with the kit's matching resistor, capacitor and HBT corners.
@@ -142,39 +142,39 @@ with the kit's matching resistor, capacitor and HBT corners.
      - Unit
    * - Image rejection at 5.5 GHz after calibration
      - at least 32
-     - 55.2
-     - 39.3
-     - 55.2
+     - 66.3
+     - 66.5
+     - 61.0
      - dB
    * - Image rejection before calibration
      - reported
-     - 53.1
-     - 54.6
-     - 51.0
+     - 52.0
+     - 54.4
+     - 51.1
      - dB
    * - Image rejection after calibration, I and Q 4 degrees apart, lower of both signs
      - at least 32 (stretch 40)
-     - 37.2
-     - 41.1
-     - 39.0
+     - 46.9
+     - 55.3
+     - 42.0
      - dB
    * - Image rejection before calibration, I and Q 4 degrees apart, higher of both signs
      - at most 32
-     - 30.5
+     - 30.6
      - 31.0
      - 29.9
      - dB
    * - Phase error after calibration, I and Q balanced
      - 
-     - -0.20
-     - +1.23
-     - -0.20
+     - -0.02
+     - -0.01
+     - -0.09
      - deg
    * - Phase error after calibration, I and Q 4 degrees apart, larger of both signs
      - 
-     - -1.52
-     - -1.00
-     - -0.93
+     - -0.34
+     - -0.18
+     - -0.30
      - deg
    * - Calibration cycles, start to done
      - at most 16
@@ -190,21 +190,21 @@ with the kit's matching resistor, capacitor and HBT corners.
      - mW
    * - Detector and comparator current after calibration
      - at most 1
-     - 0.007
+     - 0.008
      - 0.012
-     - 0.038
+     - 0.032
      - uA
    * - Largest Vce, power-up through calibration
      - at most 1.5
-     - 1.29
-     - 1.28
-     - 1.46
+     - 1.34
+     - 1.30
+     - 1.44
      - V
    * - Largest Vce over the band and trim range, with power-down
      - at most 1.5
-     - 1.30
-     - 1.30
-     - 1.43
+     - 1.35
+     - 1.31
+     - 1.42
      - V
    * - Largest Vce, vcc swept slowly up and down, iref from 0 V or from 1.5 V
      - at most 1.5
@@ -214,21 +214,21 @@ with the kit's matching resistor, capacitor and HBT corners.
      - V
    * - Lock time after the supplies reach 90 %, worst of band and codes
      - at most 50
-     - 17.2
-     - 9.0
-     - 19.5
+     - 16.4
+     - 10.2
+     - 16.8
      - ns
    * - Phase drift over the last 20 ns, worst of band and codes
      - at most 2
-     - 0.213
-     - 0.156
-     - 0.262
+     - 0.231
+     - 0.195
+     - 0.348
      - deg
    * - Lag of Q behind I, over the band and trim range
      - 0 to 180
-     - 83.0 to 96.5
-     - 83.0 to 96.7
-     - 84.0 to 95.4
+     - 83.2 to 96.3
+     - 83.1 to 96.5
+     - 84.2 to 95.1
      - deg
    * - I and Q swing at the quad load, smallest
      - at least 300
@@ -238,33 +238,34 @@ with the kit's matching resistor, capacitor and HBT corners.
      - mVpp
    * - Phase error span below code 32
      - at least 6
-     - 6.28
-     - 5.20
-     - 5.99
+     - no figure
+     - 5.16
+     - 5.80
      - deg
    * - Phase error span above code 32
      - at least 6
-     - 6.07
-     - 5.40
-     - 5.76
+     - no figure
+     - 5.27
+     - 5.67
      - deg
    * - Largest step between adjacent codes
      - at most 0.25
-     - 0.541
-     - 0.524
-     - 0.514
+     - no figure
+     - 0.387
+     - 0.478
      - deg
    * - Spur at 100 MHz offset, 50 mVpp ripple on vcc, worse band edge
      - at most -35
-     - -36.7
      - -37.3
-     - -36.3
+     - -37.7
+     - -37.1
      - dBc
 
-The ripple run at tt and 11.65 GHz stopped with a time step too small and gave no figure, so the tt column
-gives the 10.3 GHz run alone (doc/notes/ripple_breakpoints.rst). The trim span at slow and fast, the code
-step at every corner, the ripple row at tt and the 40 dB stretch are open in the project's pending list. The
-loop's residual comes from the drawn trim DAC's settling (doc/notes/trim_dac_drawn_settling.rst).
+The trim run at tt lost 7 of the 64 operating points of its DC sweep of the codes, so the trim rows have no
+tt figure in this run (6.28 and 6.07 deg of span and a largest step of 0.541 deg in the CI run of commit
+91c255a). The trim span at slow and fast and the code step at every corner are open in the project's pending
+list. With I and Q 4 degrees apart the loop ends within 0.34 degrees of quadrature at every corner, and the
+40 dB stretch is met in every case (doc/notes/trim_dac_drawn_settling.rst).
 
 Trim
 ----
@@ -272,7 +273,8 @@ Trim
 The trim bench steps the code through 0, 1, 31, 32, 62 and 63 at 11 GHz and reads the phase error (lag of Q
 behind I less 90 degrees) over the last 5 ns of each 10 ns step, at the quad bases and at the ring's own
 outputs, with the DAC's currents from a DC sweep of all 64 codes in the same bench. Figures from the CI run
-of commit 91c255a, extracted divider and trim DAC.
+of commit 112a875, extracted divider and trim DAC. The tt run lost 7 of the 64 operating points of its DC
+sweep and gave no figures.
 
 .. list-table::
    :header-rows: 1
@@ -282,47 +284,47 @@ of commit 91c255a, extracted divider and trim DAC.
      - slow (deg)
      - fast (deg)
    * - 0
-     - -6.45 / +2.40
-     - -5.50 / +4.87
-     - -6.23 / +0.09
+     - no figure
+     - -5.41 / +4.91
+     - -6.10 / +0.13
    * - 1
-     - -5.93 / +2.36
-     - -4.97 / +4.75
-     - -5.72 / +0.17
+     - no figure
+     - -5.03 / +4.81
+     - -5.63 / +0.20
    * - 31
-     - -0.36 / -0.55
-     - -0.27 / -0.43
+     - no figure
+     - -0.26 / -0.45
      - -0.41 / -0.59
    * - 32
-     - -0.17 / -0.85
-     - -0.29 / -0.52
-     - -0.25 / -0.71
+     - no figure
+     - -0.25 / -0.57
+     - -0.31 / -0.69
    * - 62
-     - +5.36 / -3.15
-     - +4.60 / -5.38
-     - +5.02 / -1.13
+     - no figure
+     - +4.71 / -5.54
+     - +5.05 / -1.15
    * - 63
-     - +5.90 / -3.22
-     - +5.11 / -5.57
-     - +5.51 / -1.06
+     - no figure
+     - +5.01 / -5.63
+     - +5.36 / -1.09
    * - Mean step, codes 1 to 31, quad bases
-     - 0.186
-     - 0.157
-     - 0.177
+     - no figure
+     - 0.159
+     - 0.174
    * - Steps 0 to 1 and 62 to 63, quad bases
-     - 0.514 / 0.541
-     - 0.524 / 0.510
-     - 0.514 / 0.490
+     - no figure
+     - 0.387 / 0.303
+     - 0.478 / 0.314
    * - DAC step at the 31 to 32 carry (LSB)
-     - 0.9997
+     - no figure
      - 0.9997
      - 0.9998
    * - Largest change within a step's window (settling)
-     - 0.108
-     - 0.223
-     - 0.081
+     - no figure
+     - 0.105
+     - 0.041
    * - Amplitude imbalance at codes 0 and 63 (dB)
-     - 0.055
+     - no figure
      - 0.034
      - 0.097
 
@@ -330,9 +332,10 @@ The quads follow the zero crossings of the ring's outputs, whose third harmonic 
 ring's fundamental, so the quad bases and the ring move in opposite directions (doc/notes/trim_mechanism.rst).
 The phase is steeper against the code at the ends of the range than in its middle, so the steps between
 codes 0 and 1 and between 62 and 63 are the largest, although the DAC's own step at the middle carry is one
-LSB within 0.03 %. On the extracted core the phase within each step's window still moves by 0.08 to 0.22
-degrees, because the drawn DAC settles slowly (doc/notes/trim_dac_drawn_settling.rst), so these step figures
-are not fully settled; on the schematic the change was 0.01 degrees or less.
+LSB within 0.03 %. On the extracted core the phase within each step's window still moves by 0.04 to 0.10
+degrees (0.08 to 0.22 before the DAC's gate lines were drawn beside their bits), because the drawn DAC
+settles more slowly than the schematic (doc/notes/trim_dac_drawn_settling.rst), so these step figures are not
+fully settled; on the schematic the change was 0.01 degrees or less.
 
 Lock range
 ----------
@@ -378,8 +381,8 @@ Headroom
 --------
 
 The largest collector-emitter voltage of each block, by mode, from the cal bench at slow and fast with
-I and Q balanced (``python3 -m sorrel.headroom`` on the runs of the CI run of commit 91c255a, divider from
-its extracted layout, the other blocks from their schematics). Power-up runs from the start of the supply
+I and Q balanced (``python3 -m sorrel.headroom`` on the runs of the CI run of commit 112a875, divider and trim DAC from
+their extracted layouts, the other blocks from their schematics). Power-up runs from the start of the supply
 ramp to start, calibration from start to done, and power-down of the detector and comparator from 10 ns
 after done to the end of the run. The device with the largest value follows each figure.
 
@@ -398,23 +401,23 @@ after done to the end of the run. The device with the largest value follows each
      - 0.85 xq1 / 1.14 xq3
    * - lo_buffer
      - slow / fast
-     - 1.10 xq1 / 0.95 xq2
+     - 1.10 xq1 / 0.95 xq1
      - 1.00 xq1 / 0.87 xq1
      - 1.00 xq1 / 0.87 xq1
    * - divider
      - slow / fast
-     - 1.28 xqb / 1.40 xqb
-     - 1.21 xq4 / 1.44 xqb
-     - 1.17 xq4 / 1.43 xqb
+     - 1.30 xqa / 1.41 xqb
+     - 1.18 xq4 / 1.44 xqb
+     - 1.15 xq4 / 1.43 xqb
    * - iq_buffer (I)
      - slow / fast
-     - 1.21 xq8 / 1.39 xq9
-     - 1.19 xq7 / 1.39 xq9
-     - 1.19 xq7 / 1.39 xq9
+     - 1.22 xq8 / 1.39 xq9
+     - 1.19 xq7 / 1.39 xq10
+     - 1.19 xq8 / 1.39 xq9
    * - iq_buffer (Q)
      - slow / fast
-     - 1.21 xq8 / 1.39 xq9
-     - 1.19 xq7 / 1.39 xq10
+     - 1.22 xq8 / 1.39 xq9
+     - 1.19 xq7 / 1.39 xq9
      - 1.19 xq8 / 1.39 xq9
    * - sumdiff_detector
      - slow / fast
@@ -433,7 +436,7 @@ mirrored about the I-Q axis, the load resistors as their three modelled segments
 DAC's units in common-centroid order inside rings of dummies, and I and Q routes of equal length
 (doc/notes/core_layout.rst). ``layout/reduce.py`` merges the extraction's parallel units into instances with
 ``m`` and leaves out dummies with every terminal on one net, and every bench of the whole circuit simulates
-that netlist. ``signoff run signoff/sorrel_core.toml`` in the CI run of commit 91c255a found no DRC errors in
+that netlist. ``signoff run signoff/sorrel_core.toml`` in the CI run of commit 112a875 found no DRC errors in
 either cell, matched both merged extractions against their schematics and layouts in LVS, and caught the
 planted layout fault.
 
@@ -449,20 +452,22 @@ planted layout fault.
      - Unit
    * - Phase drift of I over the last 20 ns, 11 GHz, code 32, extracted netlists (row core_lock)
      - at most 2
-     - 0.031
-     - 0.002
-     - 0.054
+     - 0.023
+     - 0.001
+     - 0.060
      - deg
    * - Area, divider / trim DAC
      - 
-     - 27265 / 88961
+     - 27265 / 86738
      - 
      - 
      - um2
 
-The drawn trim DAC settles more slowly than its schematic: from code 31 to 32 in 10 ns and over the full
-scale in 15 ns at slow, against 1.6 and 5.6 ns (``benches/blocks/trim_dac_step.sp`` with the extracted
-netlist, doc/notes/trim_dac_drawn_settling.rst).
+The drawn trim DAC settles more slowly than its schematic: from code 31 to 32 in 6.8 ns and over the full
+scale in 11.5 ns at slow, against 1.6 and 5.6 ns (``benches/blocks/trim_dac_step.sp`` with the extracted
+netlist, doc/notes/trim_dac_drawn_settling.rst). Its switch gate lines are drawn beside their own bits, bias
+tracks stand a free slot from tracks that switch, and the two tails are kept apart, which took the step from
+31 to 32 from 10 ns and the full scale from 15 ns; the loop's residual then stays within 0.34 degrees.
 
 .. figure:: img/core_layout.png
 
@@ -472,10 +477,11 @@ netlist, doc/notes/trim_dac_drawn_settling.rst).
 Known limitations
 -----------------
 
-- On the extracted core the loop does not end within two codes of quadrature. The drawn trim DAC settles
-  in 10 to 15 ns at slow while the comparator decides 5 ns after each code change, so with I and Q balanced
-  the loop ends at code 48 at slow (39.3 dB) and with I and Q unbalanced up to 1.5 degrees from quadrature.
-  Every row at 32 dB holds; the 40 dB stretch does not (doc/notes/trim_dac_drawn_settling.rst).
+- The drawn trim DAC settles in 6.8 to 11.5 ns at slow, against 1.6 to 5.6 ns on the schematic, while the
+  comparator decides 5 ns after each code change. The loop still ends within 0.34 degrees of quadrature in
+  every cal run of the CI run of commit 112a875 (doc/notes/trim_dac_drawn_settling.rst).
+- The trim bench's DC sweep of the codes lost 7 of its 64 operating points at tt in that run, so the trim
+  rows have no tt figure there.
 - The trim span (below 6 degrees each side on the extracted core) and the largest code step (over 0.25
   degrees at the ends of the range) miss the specification.
 - The supplies must ramp over at least 40 ns. A faster ramp takes the divider tails above 1.5 V.
@@ -483,7 +489,8 @@ Known limitations
   partial mismatch record (doc/records/mismatch.md, 4 seeds at each corner, schematic of an earlier
   commit) shows the trim DAC's carries within 0.06 LSB of one LSB. The detector was since rebuilt for
   matching: its I-Q skew is -0.49 to +0.55 degrees on 10 samples at typical (block testbench), beyond the
-  0.3 degree budget on half of them, and its offset of 3.8 degrees sigma can let the two searches clip
+  0.3 degree budget on half of them. Its offset, 3.8 degrees sigma with filter resistors 0.5 um wide, fell
+  to 1.1 degrees sigma on three samples with them 2 um wide; the rest can still let the two searches clip
   against the trim range.
 - At the crossing ss_bcs_hot the input buffer injects 562 mVpp (530 mVpp at 2.375 V) against its 600 mVpp
   budget (block testbench); the lock range there was not run.

@@ -424,12 +424,12 @@ The first runs of every bench on the extracted core added the following.
        loop ends at code 48 at slow with I and Q balanced (39.3 dB) and 1.0 to 1.5 deg from quadrature with
        them unbalanced.
      - blocks the loop's residual and the stretch
-     - The switch gate lines drawn beside their own bit (13 to 26 fF instead of 114 to 151 fF), shifters
-       with a 2 um by 0.45 um latch pmos and 32 um pull-downs, bias tracks a free slot from switching ones,
-       unit tracks only as far as their units and the two tails apart: 5.85 ns from 31 to 32 and 11.0 ns
-       over the full scale at slow, and the loop's residual with unbalance +1 went from -1.00, -1.52 and
-       -0.93 deg to -0.18, -0.24 and -0.30 deg at slow, tt and fast. Switch drivers of their own were
-       tried and made it slower.
+     - The switch gate lines drawn beside their own bit (13 to 26 fF instead of 114 to 151 fF), bias tracks
+       a free slot from switching ones, unit tracks only as far as their units and the two tails apart:
+       6.8 ns from 31 to 32 and 11.5 ns over the full scale at slow, and the loop's residual with
+       unbalance +1 went from -1.00, -1.52 and -0.93 deg to -0.18, -0.34 and -0.30 deg at slow, tt and fast
+       (CI run of commit 112a875). Stronger shifters settled faster but lost operating points in the DC
+       sweeps, and switch drivers of their own were slower; neither was kept.
      - doc/notes/trim_dac_drawn_settling.rst; ``benches/blocks/trim_dac_step.sp`` on the extracted
        netlist; rows ``cal_unbalanced`` and ``irr_stretch_unbalanced``
    * - A lock run takes 2 to 3 times as long on the extracted core, so the CI run of commit 6fdab98 passed
@@ -445,3 +445,10 @@ The first runs of every bench on the extracted core added the following.
      - The ripple and the cal bench's clock come from smooth sources with the same 10 to 90 % edge times
        and edge centres, which read the ripple spur within 0.006 dB of the pulse.
      - doc/notes/ripple_breakpoints.rst; rows ``ripple`` and ``cal_unbalanced`` at every corner
+   * - The trim bench's DC sweep of the 64 codes, one operating point a code from scratch, lost 7 of them at
+       tt in the CI run of commit 112a875 (and 1 to 9 a corner with stronger level shifters), so the trim
+       rows had no tt figure.
+     - verification gap
+     - None yet: rshunt=1e10 left one failure in a scratch run of the same deck. Starting each point from
+       the one before, or a retry with other settings, is next.
+     - rows ``trim_span_low``, ``trim_span_high`` and ``trim_step``; signoff/pending

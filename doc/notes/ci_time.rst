@@ -76,5 +76,9 @@ started last, 54 to 57 minutes in, and held the run up for 20 minutes more while
    machine) and stopped in its turn at slow with unbalance +1, at a clock edge at 225 ns. Not kept: the
    clock became a smooth source instead (doc/notes/ripple_breakpoints.rst).
 
+The CI run of commit 112a875, with attempt 7 and the smooth cal clock, took 70 minutes and about 490 CPU-minutes
+of ngspice: lock 174 in all (7.9 to 11.7 a run, 30,367 to 31,302 time points), cal 163, ripple 83, trim 55,
+powerup 6 and the core bench 6. The six cal runs of the project's rows again started last, about 50 minutes in.
+
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
 14 cycles, so a cal run cannot be shorter than about 230 ns).

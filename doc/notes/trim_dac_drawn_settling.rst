@@ -90,26 +90,29 @@ Attempt
    settles in 6.83 ns from 31 to 32, 7.62 ns from 32 to 31, 10.2 ns from 31 to 0 and 11.5 ns over the full
    scale. Kept; its loop figures are those of the CI run that follows it.
 
-Settling of the extracted block after attempt 4 (``benches/blocks/trim_dac_step.sp`` with the merged extraction,
-``python3 -m sorrel.run``):
+Settling of the extracted block (``benches/blocks/trim_dac_step.sp`` with the merged extraction,
+``python3 -m sorrel.run``), in ns:
 
-=======  ===============  ===============  ================  ==================
-Corner   31 to 32 (ns)    32 to 31 (ns)    31 to 0 (ns)      full scale (ns)
-=======  ===============  ===============  ================  ==================
-slow     5.85             3.96             9.63              11.0
-tt       3.39             2.69             8.23              9.32
-fast     1.98             3.25             7.12              8.10
-=======  ===============  ===============  ================  ==================
+============  =======  ===========  ===========  ==========  ==========
+Netlist       Corner   31 to 32     32 to 31     31 to 0     full scale
+============  =======  ===========  ===========  ==========  ==========
+attempt 4     slow     5.85         3.96         9.63        11.0
+attempt 4     tt       3.39         2.69         8.23        9.32
+attempt 4     fast     1.98         3.25         7.12        8.10
+attempt 5     slow     6.83         7.62         10.2        11.5
+attempt 5     tt       5.51         6.83         8.78        9.79
+attempt 5     fast     5.24         6.49         7.60        8.69
+============  =======  ===========  ===========  ==========  ==========
 
-The latch now settles within 3 to 4 ns of the code edge at slow. What remains of the large steps is the
+With attempt 4's latch the switch gates settled within 3 to 4 ns of the code edge at slow. What remains of the large steps is the
 divider's tail mirror: its input moves by 290 mV over a full-scale step and settles with the 3 ns time constant
 of the capacitor on its degeneration, and the DAC's output wiring and cascode drains (itail_a 143 fF, itail_b
 162 fF) follow it, which shows as a slow tail in the DAC's current. The loop's large steps come first in each
 search, where the phase is far from quadrature, so they are not the ones that set its residual.
 
-With this DAC the loop ends within two codes of quadrature where it did not before. Cal runs with unbalance
-+1 on the extracted core (``signoff sim signoff/sorrel_quad.toml cal --at unbalance=1``, with the detector's
-former filter resistors and the pulse clock):
+With attempt 4's DAC the loop ended within two codes of quadrature where it had not before. Cal runs with
+unbalance +1 on the extracted core (``signoff sim signoff/sorrel_quad.toml cal --at unbalance=1``, with the
+detector's former filter resistors and the pulse clock):
 
 =======  ===================================  ===================================
 Corner   before (CI run of commit 91c255a)    with attempt 4
@@ -121,4 +124,24 @@ fast     -0.93 deg, 39.0 dB, code 3           -0.30 deg, 42.0 dB, code 5
 
 The tt run with trapezoidal integration stopped at a clock edge, so the clock of the cal bench became a smooth
 source (doc/notes/ripple_breakpoints.rst). At fast the same case with Gear integration ended at code 4, -0.41 deg
-and 40.5 dB, one code from the trapezoidal run. The other cases are in the CI run that follows the change.
+and 40.5 dB, one code from the trapezoidal run. In the CI run of commit 6872af6 (attempt 4, the detector's
+wider filter resistors, the smooth clock) the loop ended within 0.34 deg of quadrature in every cal run that
+finished: -0.02, -0.007 and -0.10 deg with I and Q balanced at tt, slow and fast (66.2, 66.5 and 60.8 dB, codes
+35, 37 and 34 where the balanced slow run had ended at code 48), and -0.34, -0.18, +0.05, -0.30 and -0.05 deg
+with them 4 degrees apart (tt +1, slow +1 and -1, fast +1 and -1). The run at tt with unbalance -1 stopped with
+a time step too small at its last time point, 237 ns, in the receiver model's ``xquad_q.xq7``.
+
+Attempt 5 keeps the loop's accuracy. In the CI run of commit 112a875 every cal run finished, and the loop ended
+within 0.34 deg of quadrature everywhere:
+
+=======  ==========================  ==========================  ==========================
+Corner   balanced                    unbalance +1                unbalance -1
+=======  ==========================  ==========================  ==========================
+tt       -0.02 deg, 66.3 dB, 35      -0.34 deg, 46.9 dB, 7       +0.08 deg, 48.8 dB, 57
+slow     -0.01 deg, 66.5 dB, 37      -0.18 deg, 55.3 dB, 6       +0.05 deg, 62.4 dB, 58
+fast     -0.09 deg, 61.0 dB, 34      -0.30 deg, 42.0 dB, 5       -0.05 deg, 42.2 dB, 59
+=======  ==========================  ==========================  ==========================
+
+Each cell gives the phase error after calibration, the image rejection and the code reached. At fast the 0.13 dB
+amplitude imbalance that the limiters leave near the ends of the code range holds the rejection near 42 dB
+(doc/notes/loop_residual.rst). The 40 dB stretch rows are met at every corner.

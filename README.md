@@ -30,34 +30,34 @@ comparator are then powered down.
 ## Results
 
 The figures of `sorrel_quad` below are from `signoff run signoff/sorrel_quad.toml` in the CI run of
-commit 91c255a (2026-12-21, 83 minutes on 8 cores), with the divider and the trim DAC taken from the
+commit 112a875 (2026-12-21, 70 minutes on 8 cores), with the divider and the trim DAC taken from the
 extraction of their layouts (`layout/core.py`, parallel units merged by `layout/reduce.py`) and the other
 blocks from their schematics in `cells/`. The bench is the one that printed the figure, and the worst corner
 is given with the other two in parentheses where they differ.
 
 | Row | Limit | Worst (others) | Where | Bench | Status |
 |---|---|---|---|---|---|
-| cal_tt | ≥ 32 dB | 55.2 dB | tt | cal | met |
-| cal_irr | ≥ 32 dB | 39.3 dB (tt 55.2, fast 55.2) | slow | cal | met |
-| cal_unbalanced | ≥ 32 dB | 37.2 dB (tt -1 48.9, slow 41.1 and 55.8, fast 39.0 and 42.2) | tt, unbalance +1 | cal | met |
-| cal_unbalanced_before | ≤ 32 dB | 31.0 dB (tt 30.5, fast 29.9) | slow, unbalance +1 | cal | met |
+| cal_tt | ≥ 32 dB | 66.3 dB | tt | cal | met |
+| cal_irr | ≥ 32 dB | 61.0 dB (tt 66.3, slow 66.5) | fast | cal | met |
+| cal_unbalanced | ≥ 32 dB | 42.0 dB (fast -1 42.2, tt 46.9 and 48.8, slow 55.3 and 62.4) | fast, unbalance +1 | cal | met |
+| cal_unbalanced_before | ≤ 32 dB | 31.0 dB (tt 30.6, fast 29.9) | slow, unbalance +1 | cal | met |
 | cal_cycles | ≤ 16 cycles | 14 | every corner | cal | met |
-| irr_before | reported | 51.0 dB (tt 53.1, slow 54.6) | fast | cal | stretch, reported |
-| irr_stretch | ≥ 40 dB | 39.3 dB (tt 55.2, fast 55.2) | slow | cal | missed at slow (stretch) |
-| irr_stretch_unbalanced | ≥ 40 dB | 37.2 dB (fast +1 39.0; slow 41.1 or more, fast -1 42.2, tt -1 48.9) | tt, unbalance +1 | cal | missed at tt and fast (stretch) |
+| irr_before | reported | 51.1 dB (tt 52.0, slow 54.4) | fast | cal | stretch, reported |
+| irr_stretch | ≥ 40 dB | 61.0 dB (tt 66.3, slow 66.5) | fast | cal | met (stretch) |
+| irr_stretch_unbalanced | ≥ 40 dB | 42.0 dB (fast -1 42.2, tt 46.9 or more, slow 55.3 or more) | fast, unbalance +1 | cal | met (stretch) |
 | power | ≤ 40 mW | 38.7 mW | tt | cal | met |
-| powerdown | ≤ 1 uA | 0.038 uA (tt 0.007, slow 0.012) | fast | cal | met |
-| vce | ≤ 1.5 V | 1.44 V (tt 1.29, slow 1.28) | fast | cal | met |
+| powerdown | ≤ 1 uA | 0.032 uA (tt 0.008, slow 0.012) | fast | cal | met |
+| vce | ≤ 1.5 V | 1.44 V (tt 1.34, slow 1.30) | fast | cal | met |
 | vce_quasi_static | ≤ 1.5 V | 1.28 V (tt 1.05, slow 1.06) | fast | powerup | met |
-| lock | ≤ 2 deg | 0.262 deg (tt 0.213, slow 0.156) | fast, code 32, 10.3 GHz | lock | met |
-| quadrature | 0 to 180 deg | 82.9 to 96.7 deg | slow | lock | met |
+| lock | ≤ 2 deg | 0.348 deg (tt 0.231, slow 0.195) | fast, code 0, 11.65 GHz | lock | met |
+| quadrature | 0 to 180 deg | 83.1 to 96.5 deg | slow | lock | met |
 | swing | ≥ 300 mVpp | 410 mVpp (tt 436, slow 470) | fast, code 63, 11.65 GHz | lock | met |
-| startup | ≤ 50 ns | 19.5 ns (tt 17.2, slow 9.0) | fast, code 32, 10.3 GHz | lock | met |
-| vce_band | ≤ 1.5 V | 1.43 V (tt 1.30, slow 1.30) | fast | lock | met |
-| trim_span_low | ≥ 6 deg | 5.20 deg (tt 6.28, fast 5.99) | slow | trim | missed, pending |
-| trim_span_high | ≥ 6 deg | 5.40 deg (tt 6.07, fast 5.76) | slow | trim | missed, pending |
-| trim_step | ≤ 0.25 deg | 0.541 deg (slow 0.524, fast 0.514) | tt | trim | missed, pending |
-| ripple | ≤ -35 dBc | -36.3 dBc (slow -37.3, tt -36.7 at 10.3 GHz) | fast, 10.3 GHz | ripple | no figure at tt, 11.65 GHz, pending |
+| startup | ≤ 50 ns | 16.8 ns (tt 16.4, slow 10.2) | fast, code 32, 10.3 GHz | lock | met |
+| vce_band | ≤ 1.5 V | 1.42 V (tt 1.35, slow 1.31) | fast | lock | met |
+| trim_span_low | ≥ 6 deg | 5.16 deg (fast 5.80; tt no figure) | slow | trim | missed, pending |
+| trim_span_high | ≥ 6 deg | 5.27 deg (fast 5.67; tt no figure) | slow | trim | missed, pending |
+| trim_step | ≤ 0.25 deg | 0.478 deg (slow 0.387; tt no figure) | fast | trim | missed, pending |
+| ripple | ≤ -35 dBc | -37.1 dBc (tt -37.3, slow -37.7) | fast, 10.3 GHz | ripple | met |
 | model_agree | ≤ 0.5 deg | not measured | | model | not built, pending |
 | mismatch_irr | ≥ 32 dB | not measured | | mismatch | not built, pending |
 | logic_bench | 0 failures | 0 | RTL | logic | met |
@@ -66,19 +66,17 @@ is given with the other two in parentheses where they differ.
 | flow_hold | ≥ 0 ns | 0.090 ns | fast Liberty corner | flow | met |
 | flow_route | 0 violations | 0 | routed | flow | met |
 
-The verdict of that run was SIGNOFF PASS for sorrel_core and SIGNOFF FAIL for sorrel_quad, whose one failure outside the pending list was the ripple row. The ripple run at tt and 11.65 GHz stopped with a time step too
-small at an edge of the ripple pulse and gave no figure (doc/notes/ripple_breakpoints.rst); the row was
-added to `signoff/pending` after the run, with no other change to what CI runs.
+The verdict of that run was SIGNOFF PASS for sorrel_core and SIGNOFF OPEN for sorrel_quad, whose failures
+are all on the pending list. The trim run at tt lost 7 of the 64 operating points of its DC sweep of the
+codes and gave no figures; its rows are pending for their misses at slow and fast as well.
 
-On the extracted core the loop no longer ends within two codes of quadrature: the drawn trim DAC settles in
-10 to 15 ns at slow while the comparator decides 5 ns after each code change, so with I and Q balanced the
-loop ends at code 48 at slow (39.3 dB) and with them unbalanced up to 1.52 degrees from quadrature
-(doc/notes/trim_dac_drawn_settling.rst, signoff/pending). Stretch rows gate nothing; the README does not call
-the 40 dB stretch met.
+With the trim DAC's gate lines drawn beside their bits (doc/notes/trim_dac_drawn_settling.rst) the loop ends
+within 0.34 degrees of quadrature in every cal run, with I and Q balanced or 4 degrees apart, and the 40 dB
+stretch rows are met at every corner. Stretch rows gate nothing.
 
 | Row of `sorrel_core` | Limit | Worst (others) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| core_lock | ≤ 2 deg | 0.054 deg (tt 0.031, slow 0.002) | fast | extracted divider and trim DAC | met |
+| core_lock | ≤ 2 deg | 0.060 deg (tt 0.023, slow 0.001) | fast | extracted divider and trim DAC | met |
 
 DRC of both cells has no errors, both merged extractions match their schematics and layouts in LVS, and the
 planted layout fault `tests/faults/dac_unit_wrong_tail.patch` is caught (same CI run).
@@ -114,18 +112,18 @@ The tests and the whole sign-off, as CI runs them:
 `signoff run` on every configuration in `signoff/`. `.ci/run` installs the pinned Python packages,
 checks that the tools are present and runs `make check`.
 
-CI took 83 minutes on 8 cores on a clean clone of commit 91c255a, against the 60 minutes that the
+CI took 70 minutes on 8 cores on a clean clone of commit 112a875, against the 60 minutes that the
 project keeps to (signoff/pending, ci_time; doc/notes/ci_time.rst). Almost all of it is `signoff run`. The
 benches, with the CPU time of each run sampled from /proc while that CI ran, eight runs at a time:
 
 | Bench | Runs | Time points a run | Simulated | CPU-minutes a run |
 |---|---|---|---|---|
-| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 40,031 to 40,145 | 120 ns, steps of at most 3 ps | 11.0 to 13.6 |
-| ripple | 6 (3 corners, 2 band edges) | 47,839 to 48,098 | 143 ns, 3 ps | 13.6 to 17.0 (5.6 in the run that stopped at 60 ns) |
-| trim | 3 | 64,048 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 19.6 to 21.5 |
-| cal | 9 (3 corners, unbalance 0, +1 and -1) | 59,764 to 60,656 | 237 ns, 4 ps, reltol 1e-3, with the controller in Icarus | 17.6 to 23.6 |
-| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 4,751 to 5,251 | DC sweep of vcc up and down | 0.9 to 1.2 |
-| core (sorrel_core) | 3 | 20,028 | 100 ns, 5 ps, on the extracted divider and trim DAC | 2.1 to 2.7 |
+| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 30,367 to 31,302 | 120 ns, steps of at most 4 ps | 7.9 to 11.7 |
+| ripple | 6 (3 corners, 2 band edges) | 47,688 to 47,936 | 143 ns, 3 ps | 12.2 to 16.1 |
+| trim | 3 | 64,048 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 17.1 to 19.4 |
+| cal | 9 (3 corners, unbalance 0, +1 and -1) | 59,515 to 60,540 | 237 ns, 4 ps, reltol 1e-3, with the controller in Icarus | 15.0 to 23.6 |
+| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 4,751 to 5,251 | DC sweep of vcc up and down | 0.8 to 1.3 |
+| core (sorrel_core) | 3 | 20,028 | 100 ns, 5 ps, on the extracted divider and trim DAC | 1.6 to 2.1 |
 | logic, reset | 1 each | | Icarus | |
 | flow | 1 | | OpenROAD | |
 
