@@ -648,7 +648,8 @@ def unit_array(draw, kit, channels, bands, nets):
         cascode_y = source_y - 8.1 - band.cascode_width
         s_tracks = {group: source_y - 1.6 - k * TRACK_PITCH for k, group in enumerate(band.groups)}
         # the reference's cascode drain is the band's gate net, so its track comes first, next to the static
-        # cascode bar, and a free slot keeps it from the tracks that move when the code changes
+        # cascode bar, two free slots keep it from the tracks that move when the code changes, and one more
+        # keeps the fixed halves' two tails apart
         slots = sorted(band.groups, key=lambda group: nets[group][1] != band.gate)
         c_tracks = {group: cascode_y - 1.6 - (k + 2 * (k > 0) + (nets[group][1] == "itail_b")) * TRACK_PITCH
                     for k, group in enumerate(slots)}
