@@ -145,3 +145,12 @@ fast     -0.09 deg, 61.0 dB, 34      -0.30 deg, 42.0 dB, 5       -0.05 deg, 42.2
 Each cell gives the phase error after calibration, the image rejection and the code reached. At fast the 0.13 dB
 amplitude imbalance that the limiters leave near the ends of the code range holds the rejection near 42 dB
 (doc/notes/loop_residual.rst). The 40 dB stretch rows are met at every corner.
+
+Open
+----
+
+With attempt 5 the trim bench's DC sweep, one operating point a code solved from scratch, still lost 7 of its 64
+points at tt in the CI run of commit 112a875 (codes 23, 25, 35, 48, 52, 59 and 61), while slow and fast lost none,
+so the trim rows have no tt figure in that run. The cause is not traced. In a scratch copy of that deck
+``rshunt=1e10`` left one failure (code 55), and a retry of a failed point inside the sweep's loop, keyed on the
+current plot, never ran. Starting each point from the one before is next.
