@@ -2,9 +2,27 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout extracted sizing rtl probes lock-edges trim-sweep logic-bench reset-test test signoff check clean
+.PHONY: all deps main model layout extracted sizing rtl probes lock-edges trim-sweep logic-bench reset-test test signoff check clean
 
-all: rtl layout extracted
+all: deps rtl layout extracted model
+
+# pinned python packages, installed once per requirements change
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# the whole circuit calibrating itself at the typical corner
+main: all
+	signoff sim signoff/sorrel_quad.toml cal --corner tt
+
+# the phase model for ngspice, built for any x86-64 host
+model: build/model/sorrel_phase.osdi
+
+build/model/sorrel_phase.osdi: model/sorrel_phase.va
+	mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
 
 sizing:
 	$(PYTHON) -m sorrel.sizing --out build/sizing --plots doc/img
@@ -15,7 +33,7 @@ build/rtl/sorrel_cal_cosim.vvp: rtl/sorrel_cal.sv benches/sorrel_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sorrel_cal_cosim -o $@ benches/sorrel_cal_cosim.sv rtl/sorrel_cal.sv
 
-layout:
+layout: deps
 	$(PYTHON) layout/core.py --out build/layout
 
 # signoff's extraction of the drawn core, with parallel units merged for the benches
@@ -42,6 +60,16 @@ mismatch-record: rtl extracted
 	$(PYTHON) records/mismatch.py --jobs 3 --out build/mismatch \
 	  --table doc/records/mismatch.csv --summary doc/records/mismatch.md
 
+# the row mismatch_irr as a record: 10 samples a corner of the mismatch bench, about 225 CPU-minutes
+.PHONY: mismatch-irr-record
+mismatch-irr-record: all
+	signoff sim records/mismatch_irr.toml mismatch --corner tt,slow,fast --samples 10 --out build/mismatch_irr \
+	  > build/mismatch_irr.log; \
+	$(PYTHON) records/mismatch_irr.py build/mismatch_irr --samples 10 \
+	  --command "signoff sim records/mismatch_irr.toml mismatch --corner tt,slow,fast --samples 10" \
+	  --source "commit $$(git rev-parse --short HEAD)" \
+	  --table doc/records/mismatch_irr.csv --summary doc/records/mismatch_irr.md
+
 trim-sweep:
 	mkdir -p doc/records
 	$(PYTHON) -m sorrel.trim_sweep --corner tt --codes all --jobs 8 --out build/trim_sweep/tt --csv doc/records/trim_sweep_tt.csv
@@ -57,7 +85,7 @@ reset-test: rtl/sorrel_cal.sv benches/logic/reset_tb.sv
 	iverilog -g2012 -s reset_tb -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv rtl/sorrel_cal.sv
 	vvp -n build/logic/reset_tb.vvp
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 probes:

@@ -22,8 +22,8 @@ xdet_en det_en 0 drive 0 sg13g2_buf_1
 xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
-* a 4 ps step limit read within 0.13 deg of lag, 0.011 deg of drift, 0.7 mV of swing, 0.4 mV of Vce and
-* 0.35 ns of lock time of 3 ps at fast (code 0, 10.3 GHz) and slow (code 63, 11.65 GHz), with a quarter fewer
+* a 6 ps step limit read within 0.38 deg of lag, 0.04 deg of drift, 0.7 mV of swing, 0.7 mV of Vce and
+* 0.35 ns of lock time of 4 ps at fast (code 0, 10.3 GHz) and slow (code 63, 11.65 GHz), with a quarter fewer
 * time points (doc/notes/ci_time.rst)
 .option method=trap reltol=1e-4
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc)
@@ -31,7 +31,7 @@ xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
 .control
 set filetype=binary
-tran 1p 120n 0 4p
+tran 1p 120n 0 6p
 let fin = time * 0 + fin_hz
 let supplies_down = time * 0 + down_s
 write waves.raw all fin supplies_down

@@ -65,8 +65,8 @@ xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
 * receiver's switching quads on the ip outputs
-xquad_i receiver 0 i_p i_n quad_load
-xquad_q receiver 0 q_p q_n quad_load
+xquad_i receiver 0 i_p i_n rf_ip rf_in if_ip if_in quad_load
+xquad_q receiver 0 q_p q_n rf_qp rf_qn if_qp if_qn quad_load
 
 * the controller's input buffer loads cmp_out
 xcmp_seen cmp_seen cmp_out drive_cal 0 sg13g2_buf_1

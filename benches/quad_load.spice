@@ -1,4 +1,4 @@
-.subckt quad_load vcc vss lo_p lo_n
+.subckt quad_load vcc vss lo_p lo_n rf_p rf_n if_p if_n
 
 * switching quad
 xq1 if_p lo_p em_p vss npn13G2 Nx=2 ; Nx=2 switches 1 mA peak at 0.5 mA per Nx, fT 250 GHz

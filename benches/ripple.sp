@@ -21,12 +21,14 @@ xdet_en det_en 0 drive 0 sg13g2_buf_1
 xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
+* the spur is read over the last 40 ns, four ripple periods. Against 143 ns at 3 ps with an 80 ns tapered
+* window, this run read it within 0.04 dB at fast and 10.3 GHz with 45 % fewer time points (doc/notes/ci_time.rst)
 .option method=trap reltol=1e-4
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(xdut.xdiv.sa) v(xdut.xdiv.sb) v(xdut.xdiv.sc)
 
 .control
 set filetype=binary
-tran 1p 143n 0 3p
+tran 1p 103n 0 4p
 let fin = time * 0 + fin_hz
 write waves.raw all fin
 .endc

@@ -22,13 +22,26 @@ xdut vcc vcc_cal vdd_cal vdd_logic 0 iref lo_in_p lo_in_n i_p i_n q_p q_n
 + code0 code1 code2 code3 code4 code5 det_en q_inv cmp_clk cmp_out sorrel_quad
 
 * code sequence 0, 1, 31, 32, 62, 63, one dwell each after the first
-.param high={vdd_logic}
-vbit0 bit0 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} {high} {t3} {high} {t3+edge} 0 {t5} 0 {t5+edge} {high})
-vbit1 bit1 0 dc 0 pwl(0 0 {t2} 0 {t2+edge} {high} {t3} {high} {t3+edge} 0 {t4} 0 {t4+edge} {high})
-vbit2 bit2 0 dc 0 pwl(0 0 {t2} 0 {t2+edge} {high} {t3} {high} {t3+edge} 0 {t4} 0 {t4+edge} {high})
-vbit3 bit3 0 dc 0 pwl(0 0 {t2} 0 {t2+edge} {high} {t3} {high} {t3+edge} 0 {t4} 0 {t4+edge} {high})
-vbit4 bit4 0 dc 0 pwl(0 0 {t2} 0 {t2+edge} {high} {t3} {high} {t3+edge} 0 {t4} 0 {t4+edge} {high})
-vbit5 bit5 0 dc 0 pwl(0 0 {t3} 0 {t3+edge} {high})
+* the bit edges are smooth, 80 ps from 10 to 90 % and centred where a 100 ps linear edge would be, because
+* the corners of a pwl source are time points that the solver must hit (doc/notes/ripple_breakpoints.rst)
+* vcode holds the code of the DC sweep and is 0 V in the transient; the edges are switched off for the
+* sweep by vedges, because ngspice gives time the swept value in a DC sweep
+.param high={vdd_logic} rate=2.746e10
+.param c1={t1 + edge/2} c2={t2 + edge/2} c3={t3 + edge/2} c4={t4 + edge/2} c5={t5 + edge/2}
+vcode code_sweep 0 dc 0
+vedges edges 0 dc 1
+bbit0 bit0 0 v = {high}*(floor(v(code_sweep) + 0.5) - 2*floor((v(code_sweep) + 0.5)/2)
++ + v(edges)*0.5*(1 + tanh({rate}*(time - {c1})) - tanh({rate}*(time - {c3})) + tanh({rate}*(time - {c5}))))
+bbit1 bit1 0 v = {high}*(floor((v(code_sweep) + 0.5)/2) - 2*floor((v(code_sweep) + 0.5)/4)
++ + v(edges)*0.5*(1 + tanh({rate}*(time - {c2})) - tanh({rate}*(time - {c3})) + tanh({rate}*(time - {c4}))))
+bbit2 bit2 0 v = {high}*(floor((v(code_sweep) + 0.5)/4) - 2*floor((v(code_sweep) + 0.5)/8)
++ + v(edges)*0.5*(1 + tanh({rate}*(time - {c2})) - tanh({rate}*(time - {c3})) + tanh({rate}*(time - {c4}))))
+bbit3 bit3 0 v = {high}*(floor((v(code_sweep) + 0.5)/8) - 2*floor((v(code_sweep) + 0.5)/16)
++ + v(edges)*0.5*(1 + tanh({rate}*(time - {c2})) - tanh({rate}*(time - {c3})) + tanh({rate}*(time - {c4}))))
+bbit4 bit4 0 v = {high}*(floor((v(code_sweep) + 0.5)/16) - 2*floor((v(code_sweep) + 0.5)/32)
++ + v(edges)*0.5*(1 + tanh({rate}*(time - {c2})) - tanh({rate}*(time - {c3})) + tanh({rate}*(time - {c4}))))
+bbit5 bit5 0 v = {high}*(floor((v(code_sweep) + 0.5)/32) - 2*floor((v(code_sweep) + 0.5)/64)
++ + v(edges)*0.5*(1 + tanh({rate}*(time - {c3}))))
 xbit0 code0 bit0 drive 0 sg13g2_buf_1
 xbit1 code1 bit1 drive 0 sg13g2_buf_1
 xbit2 code2 bit2 drive 0 sg13g2_buf_1
@@ -41,13 +54,19 @@ xdet_en det_en 0 drive 0 sg13g2_buf_1
 xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
-.option method=trap reltol=1e-4
+* 10 Gohm from every node to ground and gmin stepped by a factor of 3, not 10, so that every code's operating
+* point of the DC sweep converges on the extracted DAC at every corner and on mismatch samples; the shunt moves
+* the tail difference by 3 uV and the phases by 0.0003 deg (doc/notes/trim_dac_dc_sweep.rst)
+.option method=trap reltol=1e-4 rshunt=1e10 gminfactor=3
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(vcc) v(xdut.xdiv.sa) v(xdut.xdiv.sb)
 .save v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code_sweep)
 
 .control
 set filetype=binary
 * dc sweep of every code with the supplies held up: difference of the two tail currents across their degeneration
+* one sweep of vcode, so that each code starts from the one before; an op a code, solved from nothing, lost
+* points on the extracted DAC (doc/notes/trim_dac_dc_sweep.rst)
 alter vvcc dc = $&supply_v
 alter vvcc_cal dc = $&supply_v
 alter vgenerator dc = $&supply_v
@@ -57,26 +76,24 @@ alter vvdd_logic dc = $&logic_v
 alter vdrive dc = $&logic_v
 alter vdrive_cal dc = $&logic_v
 alter iiref dc = 100u
-echo "# code tail difference (V)" > dac_sweep.txt
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  setplot const
-  let level0 = ($code - 2 * floor($code / 2)) * logic_v
-  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * logic_v
-  let level2 = (floor($code / 4) - 2 * floor($code / 8)) * logic_v
-  let level3 = (floor($code / 8) - 2 * floor($code / 16)) * logic_v
-  let level4 = (floor($code / 16) - 2 * floor($code / 32)) * logic_v
-  let level5 = (floor($code / 32) - 2 * floor($code / 64)) * logic_v
-  alter vbit0 dc = $&level0
-  alter vbit1 dc = $&level1
-  alter vbit2 dc = $&level2
-  alter vbit3 dc = $&level3
-  alter vbit4 dc = $&level4
-  alter vbit5 dc = $&level5
-  op
-  let difference = v(xdut.xdiv.sa) - v(xdut.xdiv.sb)
-  echo "$code $&difference" >> dac_sweep.txt
-  destroy
+alter vedges dc = 0
+dc vcode 0 63 1
+let difference = v(xdut.xdiv.sa) - v(xdut.xdiv.sb)
+let swept = v(code_sweep)
+let seen = (v(code0) gt logic_v/2) + 2*(v(code1) gt logic_v/2) + 4*(v(code2) gt logic_v/2)
+let seen = seen + 8*(v(code3) gt logic_v/2) + 16*(v(code4) gt logic_v/2) + 32*(v(code5) gt logic_v/2)
+
+* one line a point of the sweep: a point that did not converge is missing and fails the post script
+echo "# code, code at the dac inputs, tail difference (V)" > dac_sweep.txt
+let point = 0
+while point < length(difference)
+  let code = swept[point]
+  let code_seen = seen[point]
+  let value = difference[point]
+  echo "$&code $&code_seen $&value" >> dac_sweep.txt
+  let point = point + 1
 end
+destroy
 
 * the transient starts from the ramp's zero, so every source returns to 0 V for its operating point
 alter vvcc dc = 0
@@ -88,12 +105,8 @@ alter vvdd_logic dc = 0
 alter vdrive dc = 0
 alter vdrive_cal dc = 0
 alter iiref dc = 0
-alter vbit0 dc = 0
-alter vbit1 dc = 0
-alter vbit2 dc = 0
-alter vbit3 dc = 0
-alter vbit4 dc = 0
-alter vbit5 dc = 0
+alter vcode dc = 0
+alter vedges dc = 1
 tran 1p 128n 0 2p
 let fin = time * 0 + fin_hz
 let dwell = time * 0 + dwell_s

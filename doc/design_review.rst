@@ -449,6 +449,74 @@ The first runs of every bench on the extracted core added the following.
        tt in the CI run of commit 112a875 (and 1 to 9 a corner with stronger level shifters), so the trim
        rows had no tt figure.
      - verification gap
-     - None yet: rshunt=1e10 left one failure in a scratch run of the same deck. Starting each point from
-       the one before, or a retry with other settings, is next.
-     - rows ``trim_span_low``, ``trim_span_high`` and ``trim_step``; signoff/pending
+     - One DC sweep of a code source, each point from the one before, with rshunt=1e10 and gmin stepped by
+       a factor of 3 (finding 22 below).
+     - doc/notes/trim_dac_dc_sweep.rst; rows ``trim_span_low``, ``trim_span_high`` and ``trim_step``
+
+The drawn core and the plan for the model were then reviewed again (findings 22 to 30 of that review). Each
+case below names the fix that was made and the bench, row or record that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim bench gives no figure at tt: 7 of the 64 operating points of its DC sweep fail on the
+       extracted trim DAC, 4 to 6 on each mismatch sample.
+     - blocks the trim rows at tt
+     - One DC sweep of a code source from which the six bit levels follow through the standard cells, each
+       point starting from the one before, with rshunt=1e10 and gmin stepped by a factor of 3. Every code
+       converged at tt, slow and fast and on ten mismatch samples. Each line of the sweep carries the code
+       read back at the DAC's inputs, and a missing, repeated or misread code fails the run. The tt run now
+       reads spans of 6.09 and 6.05 deg and a largest step of 0.436 deg.
+     - doc/notes/trim_dac_dc_sweep.rst; trim bench at every corner; ``tests/test_post.py``
+   * - A cal run on mismatch sample 70002 stopped at 60 ns, the corner of the start source's edge.
+     - blocks the mismatch row
+     - Start, reset, iref, the code drivers and the supply ramps' bends are smooth sources with the old edge
+       times. Both samples of ``--samples 2 --seed 7`` now run to the end.
+     - doc/notes/smooth_source_edges.rst; cal bench on samples 70001 and 70002
+   * - Image rejection is taken from the LO fundamentals while the quads switch at its zero crossings,
+       0.4 to 0.46 deg apart with the unbalance networks.
+     - erodes the stretch rows
+     - Two 10 mV RF tones into both quads at the LO plus 200 MHz and minus 700 MHz, the Hartley sum of the
+       IF phasors with an exact quarter period, and the rows take the lower of the two figures. At tt with
+       unbalance +1 the quads read 44.3 dB against 46.8 dB from the fundamentals. The tones moved the
+       phase after calibration by 0.00003 deg and left the code unchanged.
+     - doc/notes/irr_through_quads.rst; cal bench figures ``irr_after_quads_db`` and ``irr_after_lo_db``
+   * - The agreement row would have read another bench's output.
+     - blocks model_agree
+     - The model bench simulates its own bit currents (a DC walk of seven codes), the LO path at the fit
+       codes 4, 16, 48 and 60 and at the reference codes 0, 32 and 63, fits and runs the compiled model.
+     - doc/notes/model.rst; row ``model_agree``
+   * - A mismatch sample of 250,000 time points would take CI past its limit.
+     - blocks CI
+     - One ngspice session a sample with no second lock: the DAC walk, lock, four 2.5 ns windows, a pause in
+       which the sample's model is fitted and calibrated, and one window at the code reached. About 24,000
+       time points and 6 to 9 CPU-minutes a sample.
+     - doc/notes/mismatch_bench.rst; mismatch bench
+   * - Averaging the two codes cancels offset only on a straight trim curve.
+     - erodes mismatch_irr
+     - None yet. The mismatch bench runs the controller's searches on each sample's model but takes the
+       detector's skew and offset and the comparator's offset as zero, because they are not simulated in
+       the sample's session. The compressive steering stage of the architecture is the lever.
+     - signoff/pending (mismatch_detector_offset); ``tests/test_model.py`` (residual of a 3.5 deg offset)
+   * - The model's supply and temperature terms are fitted but never judged.
+     - unverified property
+     - The terms are in the model and stay zero: the model holds at the corner of its fit only, as
+       doc/notes/model.rst states. The record that would fit and judge them is not built.
+     - signoff/pending (model_sweep_record)
+   * - A 200-seed yield drawn from 10 samples overstates what is known.
+     - misleading record
+     - None yet: the yield record is not built.
+     - signoff/pending (yield_record)
+   * - CI is over its time with the model's rows to come.
+     - risks every landing
+     - The lock bench at a 6 ps step limit and the ripple bench over 103 ns at 4 ps with a plain window over
+       the last four ripple periods, each checked against the old settings at two or one worst cases. The
+       trim bench keeps 2 ps (3 ps moved its spans by 0.09 deg) and the cal bench 4 ps (6 ps moved the phase
+       after calibration by 0.2 deg).
+     - doc/notes/ci_time.rst; README bench table
+

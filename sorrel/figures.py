@@ -236,3 +236,50 @@ def mean_in(time, values, start, stop):
     time, values = _window(time, values, start, stop)
     grid = numpy.linspace(start, stop, 4097)
     return float(numpy.trapezoid(numpy.interp(grid, time, values), grid) / (stop - start))
+
+
+def hartley_rejection_db(time, i_signal, q_signal, wanted, image, start, stop, resolution=1e-12, floor=1e-6):
+    """Image rejection of the Hartley sum of two IF signals, in dB, with wanted and image the two IF
+    frequencies.
+
+    The sum is I plus Q delayed by an exact quarter period, which adds the wanted tone and cancels the
+    image when Q's LO lags I's by 90 degrees and the wanted RF lies above the LO. Each tone's output is
+    normalised to the mean of its own I and Q amplitudes, so the tones' levels and any response that the
+    two paths share drop out. A tone that a path lacks (below floor, or below 1 % of the other path) is an
+    error.
+    """
+    gains = []
+    for frequency in (wanted, image):
+        points = max(64, math.ceil(1 / (frequency * resolution)))
+        i_phasor = phasor(time, i_signal, frequency, start, stop, points)
+        q_phasor = phasor(time, q_signal, frequency, start, stop, points)
+        smaller, larger = sorted((abs(i_phasor), abs(q_phasor)))
+        if not smaller > max(0.01 * larger, floor):
+            raise FigureError(f"no IF tone at {frequency:g} Hz in both I and Q")
+        gains.append(abs(i_phasor - 1j * q_phasor) / ((smaller + larger) / 2))
+    if gains[1] == 0:
+        return math.inf
+    return 20 * math.log10(gains[0] / gains[1])
+
+
+def sideband_whole_dbc(time, values, carrier, offset, start, stop, tolerance=1e-3):
+    """Level of the larger sideband at carrier +- offset, in dB below the carrier, from a plain window
+    that holds whole periods of both the carrier and the offset.
+
+    With whole periods the three tones fall on exact bins of the window's own transform, so no taper is
+    needed and the window can be as short as one period of the offset.
+    """
+    time, values = _window(time, values, start, stop)
+    length = stop - start
+    for name, frequency in (("offset", offset), ("carrier", carrier)):
+        periods = length * frequency
+        if periods < 1 - tolerance or abs(periods - round(periods)) > tolerance:
+            raise FigureError(f"the window holds {periods:.4f} periods of the {name}, not a whole number")
+    count = max(4096, int(round(length * carrier * 32)))
+    grid = start + numpy.arange(count) * length / count
+    sampled = numpy.interp(grid, time, values)
+    levels = [abs(numpy.sum(sampled * numpy.exp(-2j * math.pi * frequency * grid)))
+              for frequency in (carrier - offset, carrier, carrier + offset)]
+    if levels[1] == 0:
+        raise FigureError("no carrier")
+    return 20 * math.log10(max(levels[0], levels[2], 1e-300) / levels[1])

@@ -4,10 +4,15 @@ python3 -m sorrel.plots cal RUN_FOLDER PNG draws the trim code, s minus d and do
 the cal bench, with the quadrature error of the output before and after calibration in the title.
 python3 -m sorrel.plots trim PNG CSV ... draws the settled phase error against code at the ring outputs and the
 quad bases from the CSV files of python3 -m sorrel.trim_sweep, one pair of curves a file.
+python3 -m sorrel.plots model MODEL_FOLDER PNG [TRIM_FOLDER ...] draws the model's phase error at every code
+beside the transistors' figures of the same model bench run, and the trim bench's codes of other runs.
+python3 -m sorrel.plots ripple RUN_FOLDER PNG draws the spectrum of I around the LO from a ripple bench run.
 """
 
 import argparse
 import csv
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -87,17 +92,133 @@ def plot_trim(paths, path):
     pyplot.close(figure)
 
 
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(path):
+    """{name: value} of the 'name = value' lines that a bench's post script or command printed."""
+    path = Path(path)
+    found = {}
+    for line in path.read_text().splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise PostError(f"{path}: {line.strip()!r} is not a number") from None
+    if not found:
+        raise PostError(f"{path}: no figures")
+    return found
+
+
+def trim_points(path):
+    """(codes, phase errors at the quad bases) that a trim bench run printed."""
+    printed = read_printed(path)
+    codes = sorted(int(match.group(1)) for name in printed if (match := re.fullmatch(r"error_code(\d+)_deg", name)))
+    if not codes:
+        raise PostError(f"{path}: no error_codeN_deg figures")
+    return codes, [printed[f"error_code{code}_deg"] for code in codes]
+
+
+def plot_model(folder, path, trim_runs):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    from . import model as phase_model
+
+    folder = Path(folder)
+    table = phase_model.read_model(folder / "model" / "model.txt", phase_model.ALL_CODES)
+    rows = phase_model.schedule()
+    data = waves.read(folder / "lo_path" / "waves.raw")
+    windows = phase_model.window_figures(data, rows, 5.5e9)
+    figure, axes = pyplot.subplots(figsize=(7, 3.6))
+    codes = list(phase_model.ALL_CODES)
+    axes.plot(codes, [table[code][0] for code in codes], label="model, tt")
+    fitted = [code for code in sorted(windows) if code in phase_model.FIT_CODES]
+    reference = [code for code in sorted(windows) if code not in phase_model.FIT_CODES]
+    axes.plot(fitted, [windows[code].error_deg for code in fitted], "o", label="transistors, tt, fit codes")
+    axes.plot(reference, [windows[code].error_deg for code in reference], "s", label="transistors, tt, reference codes")
+    for corner, run in trim_runs:
+        trim_codes, errors = trim_points(run)
+        axes.plot(trim_codes, errors, "x--", linewidth=0.6, label=f"transistors, {corner}, trim bench")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set(xlabel="trim code", ylabel="phase error at the quad bases (deg)", xlim=(0, 63))
+    axes.set_title("phase error against code, extracted divider and trim DAC", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def spectrum_db(time, values, centre, span, start, stop):
+    """(offsets from centre in Hz, level in dB relative to the centre) on the bins of a plain window, which
+    must hold whole periods of the centre frequency."""
+    length = stop - start
+    periods = length * centre
+    if abs(periods - round(periods)) > 1e-3:
+        raise figures.FigureError(f"the window holds {periods:.4f} periods of the centre frequency")
+    time, values = numpy.asarray(time, float), numpy.asarray(values, float)
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise figures.FigureError("the window lies outside the run")
+    count = max(4096, int(round(length * centre * 32)))
+    grid = start + numpy.arange(count) * length / count
+    sampled = numpy.interp(grid, time, values)
+    bins = int(span * length)
+    offsets = numpy.arange(-bins, bins + 1) / length
+    levels = numpy.array([abs(numpy.sum(sampled * numpy.exp(-2j * math.pi * (centre + offset) * grid))) for offset in offsets])
+    carrier = levels[bins]
+    if carrier == 0:
+        raise figures.FigureError("no carrier")
+    return offsets, 20 * numpy.log10(numpy.maximum(levels, 1e-300) / carrier)
+
+
+def plot_ripple(folder, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    from .post import RIPPLE_HZ, RIPPLE_PERIODS, data_frequency, differential
+
+    folder = Path(folder)
+    data = waves.read(folder / "waves.raw")
+    half = data_frequency(data)
+    stop = data.time[-1]
+    offsets, levels = spectrum_db(data.time, differential(data, "i_p", "i_n"), half, 4 * RIPPLE_HZ,
+                                  stop - RIPPLE_PERIODS / RIPPLE_HZ, stop)
+    figure, axes = pyplot.subplots(figsize=(7, 3.2))
+    axes.stem(offsets / 1e6, numpy.maximum(levels, -100), bottom=-100, basefmt=" ")
+    axes.axhline(-35, color="red", linewidth=0.6, label="limit at 100 MHz offset")
+    axes.set(xlabel=f"offset from {half / 1e9:.3f} GHz (MHz)", ylabel="dBc", ylim=(-100, 5))
+    axes.set_title("I output, 50 mVpp 100 MHz ripple on vcc, last 40 ns", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("cal", "trim"))
-    parser.add_argument("first", help="cal: the run folder; trim: the PNG")
-    parser.add_argument("rest", nargs="+", help="cal: the PNG; trim: the trim sweep CSV files")
+    parser.add_argument("kind", choices=("cal", "trim", "model", "ripple"))
+    parser.add_argument("first", help="cal, model, ripple: the run folder; trim: the PNG")
+    parser.add_argument("rest", nargs="+",
+                        help="cal, ripple: the PNG; trim: the trim sweep CSV files; model: the PNG, then CORNER=POST_LOG of trim runs")
     args = parser.parse_args(argv)
     try:
-        if args.kind == "cal":
+        if args.kind in ("cal", "ripple"):
             if len(args.rest) != 1:
-                raise PostError("cal takes a run folder and one PNG")
-            plot_cal(args.first, args.rest[0])
+                raise PostError(f"{args.kind} takes a run folder and one PNG")
+            (plot_cal if args.kind == "cal" else plot_ripple)(args.first, args.rest[0])
+        elif args.kind == "model":
+            runs = []
+            for item in args.rest[1:]:
+                corner, _, run = item.partition("=")
+                if not corner or not run:
+                    raise PostError(f"{item!r} is not CORNER=POST_LOG")
+                runs.append((corner, run))
+            plot_model(args.first, args.rest[0], runs)
         else:
             plot_trim(args.rest, args.first)
     except (PostError, waves.WaveError, figures.FigureError, OSError) as error:

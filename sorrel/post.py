@@ -22,6 +22,8 @@ SETTLED_SPAN = 20e-9
 BEFORE_SPAN = 10e-9
 LOCK_TOLERANCE_DEG = 2.0
 RIPPLE_HZ = 100e6
+# 40 ns holds whole periods of the ripple and of the LO at both band edges (5.15 and 5.825 GHz)
+RIPPLE_PERIODS = 4
 TRIM_CODES = (0, 1, 31, 32, 62, 63)
 # major carries of the DAC, and the measured codes whose phase slope each one is read against
 CARRIES = ((15, (1, 31)), (31, (31, 32)), (47, (32, 62)))
@@ -85,9 +87,9 @@ def lock_figures(data, deck, fin):
 def ripple_figures(data, fin, tail_nodes):
     """tail_nodes: {label: (emitter, common node)}; the drop between them is proportional to that tail's current."""
     stop = data.time[-1]
-    start = stop - 8 / RIPPLE_HZ
+    start = stop - RIPPLE_PERIODS / RIPPLE_HZ
     half = fin / 2
-    spurs = [figures.sideband_dbc(data.time, differential(data, f"{name}_p", f"{name}_n"), half, RIPPLE_HZ, start, stop)
+    spurs = [figures.sideband_whole_dbc(data.time, differential(data, f"{name}_p", f"{name}_n"), half, RIPPLE_HZ, start, stop)
              for name in ("i", "q")]
     found = {"spur_dbc": max(spurs)}
     for label, (emitter, common) in tail_nodes.items():
@@ -107,13 +109,19 @@ def trim_figures(data, schedule, sweep):
     """
     if len(sweep) != 64:
         raise PostError(f"the DC sweep holds {len(sweep)} codes, not 64")
+    if not numpy.all(numpy.isfinite(numpy.asarray(sweep, float))):
+        raise PostError("the DC sweep holds a value that is not a number")
     i_signal = differential(data, "i_p", "i_n")
     q_signal = differential(data, "q_p", "q_n")
     ring_i = differential(data, RING_PREFIX + "ri_p", RING_PREFIX + "ri_n")
     ring_q = differential(data, RING_PREFIX + "rq_p", RING_PREFIX + "rq_n")
     frequency = data_frequency(data)
+    high = max(float(data[f"code{bit}"].max()) for bit in range(6))
     error, ratio, ring_error, settling = {}, {}, {}, []
     for code, start, stop in schedule:
+        seen = sum((1 << bit) * (figures.mean_in(data.time, data[f"code{bit}"], start, stop) > high / 2) for bit in range(6))
+        if seen != code:
+            raise PostError(f"the DAC's inputs held code {seen} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, not {code}")
         lag, ratio_db, _ = figures.quadrature(data.time, i_signal, q_signal, frequency, start, stop)
         error[code] = lag - 90.0
         ratio[code] = ratio_db
@@ -228,6 +236,7 @@ def cal_figures(data, deck, windows):
     logic = float(data["vdd_logic"].max())
     _, _, before = figures.quadrature(data.time, i_signal, q_signal, half, *windows["before"])
     lag, ratio, after = figures.quadrature(data.time, i_signal, q_signal, half, *windows["after"])
+    before_quads, after_quads = (_quads_rejection(data, half, *windows[name]) for name in ("before", "after"))
     supplies = ("vcc", "vcc_cal", "vdd_cal", "vdd_logic")
     power = sum(figures.mean_in(data.time, data[node] * -data[f"i(v{node})"], *windows["after"]) for node in supplies)
     power += figures.mean_in(data.time, data["iref"] * data["i(viref)"], *windows["after"])
@@ -236,8 +245,12 @@ def cal_figures(data, deck, windows):
     code = sum((1 << bit) * (figures.mean_in(data.time, data[f"code{bit}"], *windows["after"]) > logic / 2) for bit in range(6))
     return {
         "cycles": figures.cycles(data.time, data["clk"], data["start"], data["done"], logic / 2),
-        "irr_before_db": before,
-        "irr_after_db": after,
+        "irr_before_db": _lower(before, before_quads),
+        "irr_after_db": _lower(after, after_quads),
+        "irr_before_lo_db": before,
+        "irr_after_lo_db": after,
+        "irr_before_quads_db": before_quads,
+        "irr_after_quads_db": after_quads,
         "phase_error_after_deg": lag - 90.0,
         "amp_imbalance_db": ratio,
         "power_mw": power * 1e3,
@@ -245,6 +258,25 @@ def cal_figures(data, deck, windows):
         "vce_max_v": vce,
         "code_after": code,
     }
+
+
+def _quads_rejection(data, half, start, stop):
+    """Image rejection through the receiver's quads, from the IF outputs of the bench's two RF tones."""
+    i_signal = differential(data, "if_ip", "if_in")
+    q_signal = differential(data, "if_qp", "if_qn")
+    wanted = float(data["upper"][0]) - half
+    image = half - float(data["lower"][0])
+    if not (0 < wanted < half and 0 < image < half):
+        raise PostError(f"the tones at {data['upper'][0]:g} and {data['lower'][0]:g} Hz do not straddle the LO")
+    try:
+        return figures.hartley_rejection_db(data.time, i_signal, q_signal, wanted, image, start, stop)
+    except FigureError as error:
+        print(f"post cal: no image rejection through the quads from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: {error}", file=sys.stderr)
+        return math.nan
+
+
+def _lower(first, second):
+    return math.nan if math.isnan(first) or math.isnan(second) else min(first, second)
 
 
 def _environment_number(name):
@@ -310,6 +342,8 @@ def _schedule(data):
 
 
 def _sweep(path):
+    """Tail difference of every code from the DC sweep's file, one line a code: code, code read back at the
+    DAC's inputs, difference."""
     if not path.is_file():
         raise PostError(f"{path}: no DC sweep")
     values = {}
@@ -318,11 +352,23 @@ def _sweep(path):
             continue
         fields = line.split()
         try:
-            values[int(fields[0])] = float(fields[1])
-        except (ValueError, IndexError):
+            if len(fields) != 3:
+                raise ValueError
+            code, seen, value = (float(field) for field in fields)
+        except ValueError:
             raise PostError(f"{path}: unreadable line {line!r}") from None
-    if sorted(values) != list(range(64)):
-        raise PostError(f"{path}: holds codes {sorted(values)[:4]}..., not 0 to 63 once each")
+        if code != round(code) or not 0 <= code <= 63:
+            raise PostError(f"{path}: {fields[0]} is not a code")
+        if seen != code:
+            raise PostError(f"{path}: code {code:.0f} reached the DAC as {fields[1]}")
+        if not math.isfinite(value):
+            raise PostError(f"{path}: code {code:.0f} gives {fields[2]}")
+        if int(code) in values:
+            raise PostError(f"{path}: code {code:.0f} appears twice")
+        values[int(code)] = value
+    missing = [code for code in range(64) if code not in values]
+    if missing:
+        raise PostError(f"{path}: no point at code {', '.join(map(str, missing))}")
     return [values[code] for code in range(64)]
 
 

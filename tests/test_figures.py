@@ -135,3 +135,55 @@ def test_smoothed_peak_to_peak_needs_two_periods():
     time = numpy.linspace(0, 1e-9, 1001)
     with pytest.raises(figures.FigureError):
         figures.smoothed_peak_to_peak(time, time * 0, 1e-9, 0, 1e-9)
+
+
+def if_pair(phase_error_deg, gain, wanted=200e6, image=300e6, stop=80e-9):
+    """I and Q IF signals of a wanted tone above the LO and an image below it, as two quads give them
+    when Q's LO lags by 90 degrees plus the phase error and has the gain ratio, on a non-uniform grid."""
+    generator = numpy.random.default_rng(3)
+    time = numpy.sort(numpy.concatenate([numpy.linspace(0, stop, 40001), generator.uniform(0, stop, 20000)]))
+    error = math.radians(phase_error_deg)
+    i_signal = 0.02 * numpy.cos(2 * math.pi * wanted * time + 0.3) + 0.007 * numpy.cos(2 * math.pi * image * time - 1.1)
+    q_signal = gain * (0.02 * numpy.cos(2 * math.pi * wanted * time + 0.3 + math.pi / 2 - error)
+                       + 0.007 * numpy.cos(2 * math.pi * image * time - 1.1 - math.pi / 2 + error))
+    # LO feedthrough and an offset, which whole periods reject
+    leak = 0.05 * numpy.cos(2 * math.pi * 5.5e9 * time) + 0.4
+    return time, i_signal + leak, q_signal - leak
+
+
+def textbook_db(phase_error_deg, gain):
+    cosine = math.cos(math.radians(phase_error_deg))
+    return 10 * math.log10((1 + 2 * gain * cosine + gain ** 2) / (1 - 2 * gain * cosine + gain ** 2))
+
+
+@pytest.mark.parametrize("phase_error_deg, gain", [(2.0, 1.0), (-0.7, 1.0), (0.5, 1.05), (-3.0, 0.9), (10.0, 1.3)])
+def test_hartley_rejection_known_answer(phase_error_deg, gain):
+    time, i_signal, q_signal = if_pair(phase_error_deg, gain)
+    found = figures.hartley_rejection_db(time, i_signal, q_signal, 200e6, 300e6, 40e-9, 60e-9)
+    assert found == pytest.approx(textbook_db(phase_error_deg, gain), abs=0.1)
+
+
+def test_hartley_rejection_sees_gain_and_swapped_tones():
+    time, i_signal, q_signal = if_pair(1.0, 1.0)
+    balanced = figures.hartley_rejection_db(time, i_signal, q_signal, 200e6, 300e6, 40e-9, 60e-9)
+    time, i_signal, q_signal = if_pair(1.0, 2.0)
+    doubled = figures.hartley_rejection_db(time, i_signal, q_signal, 200e6, 300e6, 40e-9, 60e-9)
+    assert balanced == pytest.approx(41.2, abs=0.1)
+    assert doubled == pytest.approx(9.54, abs=0.1)
+    swapped = figures.hartley_rejection_db(time, i_signal, q_signal, 300e6, 200e6, 40e-9, 60e-9)
+    assert swapped == pytest.approx(-9.54, abs=0.1)
+
+
+def test_hartley_rejection_needs_whole_periods_and_both_signals():
+    time, i_signal, q_signal = if_pair(1.0, 1.0)
+    with pytest.raises(FigureError):
+        figures.hartley_rejection_db(time, i_signal, q_signal, 200e6, 300e6, 40e-9, 43e-9)
+    with pytest.raises(FigureError):
+        figures.hartley_rejection_db(time, i_signal, 0 * time + 0.4, 200e6, 300e6, 40e-9, 60e-9)
+    leak = 0.05 * numpy.cos(2 * math.pi * 5.5e9 * time) + 1e-8 * numpy.cos(2 * math.pi * 200e6 * time)
+    with pytest.raises(FigureError):
+        figures.hartley_rejection_db(time, leak, -leak, 200e6, 300e6, 40e-9, 60e-9)
+    with pytest.raises(FigureError):
+        figures.hartley_rejection_db(time, i_signal, q_signal[:-1], 200e6, 300e6, 40e-9, 60e-9)
+    with pytest.raises(FigureError):
+        figures.hartley_rejection_db(time, i_signal, q_signal, 200e6, 300e6, 70e-9, 90e-9)

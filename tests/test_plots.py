@@ -35,3 +35,39 @@ def test_trim_sweep_bad_input_fails(tmp_path, text):
 def test_trim_sweep_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         plots.read_sweep(tmp_path / "none.csv")
+
+
+def test_printed_figures_and_trim_points(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("post trim: note\nspan_low_deg = 6.1\nerror_code32_deg = -0.25\nerror_code0_deg = -6.2\n"
+                    "error_code63_deg = 5.9\n")
+    printed = plots.read_printed(path)
+    assert printed["span_low_deg"] == 6.1
+    codes, errors = plots.trim_points(path)
+    assert codes == [0, 32, 63]
+    assert errors == [-6.2, -0.25, 5.9]
+
+
+@pytest.mark.parametrize("text", ["nothing printed\n", "error_code0_deg = x\n", "span_low_deg = 6.1\n"])
+def test_trim_points_bad_input_fails(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(PostError):
+        plots.trim_points(path)
+
+
+def test_spectrum_of_known_sidebands():
+    import math
+    import numpy
+    time = numpy.linspace(0, 60e-9, 300001)
+    carrier = 5.5e9
+    values = (numpy.cos(2 * math.pi * carrier * time) + 0.02 * numpy.cos(2 * math.pi * (carrier + 100e6) * time)
+              + 0.005 * numpy.cos(2 * math.pi * (carrier - 200e6) * time))
+    offsets, levels = plots.spectrum_db(time, values, carrier, 300e6, 20e-9, 60e-9)
+    level = dict(zip(numpy.round(offsets / 1e6).astype(int), levels))
+    assert level[0] == pytest.approx(0)
+    assert level[100] == pytest.approx(20 * math.log10(0.02), abs=0.01)
+    assert level[-200] == pytest.approx(20 * math.log10(0.005), abs=0.01)
+    assert level[-100] < -100
+    with pytest.raises(plots.figures.FigureError):
+        plots.spectrum_db(time, values, carrier, 300e6, 20e-9, 60.01e-9)

@@ -91,6 +91,11 @@ def trim_waves(per_code, ring_per_code, drift_deg=0.0):
         "xdut.rq_p": 0.45 * numpy.cos(angle + 0.4 - numpy.radians(ring_lag)), "xdut.rq_n": 0 * time,
         "fin": time * 0 + FIN, "dwell": time * 0 + 15e-9, "first_code_at": time * 0 + 50e-9,
     }
+    code = numpy.zeros(time.shape, int)
+    for index, value in enumerate(codes[1:], start=1):
+        code = numpy.where(time >= 50e-9 + index * 15e-9, value, code)
+    for bit in range(6):
+        columns[f"code{bit}"] = 1.2 * ((code >> bit) & 1)
     return post.waves.Waves(list(columns), numpy.column_stack(list(columns.values())))
 
 
@@ -167,16 +172,106 @@ def test_trim_needs_the_ring_outputs():
         post.trim_figures(reduced, post._schedule(reduced), list(range(64)))
 
 
+def sweep_text(codes=range(64), seen=None, end="\n"):
+    seen = seen or {}
+    lines = [f"{code} {seen.get(code, code)} {code * 1e-3 - 0.03:.6g}" for code in codes]
+    return "# code, code at the dac inputs, tail difference (V)\n" + "\n".join(lines) + end
+
+
+def test_trim_figures_refuse_a_sweep_with_a_lost_value():
+    data = trim_waves(0.2, 0.0)
+    sweep = [float(code) for code in range(64)]
+    sweep[48] = math.nan
+    with pytest.raises(post.PostError):
+        post.trim_figures(data, post._schedule(data), sweep)
+
+
+def test_trim_figures_refuse_a_wrong_code_in_a_window():
+    data = trim_waves(0.2, 0.0)
+    good = post.trim_figures(data, post._schedule(data), list(range(64)))
+    assert good["span_low_deg"] == pytest.approx(6.4, abs=0.01)
+    # bit 4 stuck high adds 16 to every scheduled code
+    stuck = post.waves.Waves(list(data.names), data.data.copy())
+    stuck.data[:, stuck.names.index("code4")] = 1.2
+    with pytest.raises(post.PostError, match="code 16"):
+        post.trim_figures(stuck, post._schedule(stuck), list(range(64)))
+    # bits in the wrong order: 62 read as 31
+    swapped = post.waves.Waves(list(data.names), data.data.copy())
+    names = [f"code{bit}" for bit in range(6)]
+    swapped.data[:, [swapped.names.index(name) for name in names]] = data.data[:, [data.names.index(name) for name in reversed(names)]]
+    with pytest.raises(post.PostError):
+        post.trim_figures(swapped, post._schedule(swapped), list(range(64)))
+
+
 def test_sweep_file_must_hold_every_code(tmp_path):
     path = tmp_path / "dac_sweep.txt"
-    path.write_text("# code difference\n" + "\n".join(f"{code} {code * 1e-3}" for code in range(64)) + "\n")
-    assert post._sweep(path)[63] == pytest.approx(0.063)
-    path.write_text("\n".join(f"{code} {code * 1e-3}" for code in range(63)) + "\n")
+    path.write_text(sweep_text())
+    sweep = post._sweep(path)
+    assert sweep[0] == pytest.approx(-0.03)
+    assert sweep[63] == pytest.approx(0.033)
+    path.write_text(sweep_text(range(63)))
     with pytest.raises(post.PostError):
         post._sweep(path)
-    path.write_text("0 abc\n")
+    path.write_text("0 0 abc\n")
     with pytest.raises(post.PostError):
         post._sweep(path)
+
+
+def test_sweep_file_with_a_lost_code_fails(tmp_path):
+    path = tmp_path / "dac_sweep.txt"
+    path.write_text(sweep_text([code for code in range(64) if code != 23]))
+    with pytest.raises(post.PostError, match="code 23"):
+        post._sweep(path)
+    path.write_text(sweep_text([code for code in range(64) if code != 0]))
+    with pytest.raises(post.PostError, match="code 0"):
+        post._sweep(path)
+
+
+def test_sweep_file_with_a_garbled_line_fails(tmp_path):
+    path = tmp_path / "dac_sweep.txt"
+    good = sweep_text().split("\n")
+    for garbled in ("23 23", "23", "23 23 -0.007 1", "23 23 -0.00.7", "23.5 23.5 -0.007", "23 23 nan", "64 64 0.034"):
+        lines = list(good)
+        lines[24] = garbled
+        path.write_text("\n".join(lines))
+        with pytest.raises(post.PostError):
+            post._sweep(path)
+
+
+def test_sweep_file_with_a_code_twice_fails(tmp_path):
+    path = tmp_path / "dac_sweep.txt"
+    path.write_text(sweep_text([*range(64), 40]))
+    with pytest.raises(post.PostError, match="twice"):
+        post._sweep(path)
+
+
+def test_sweep_file_with_a_wrong_code_at_the_dac_fails(tmp_path):
+    # code 24 read back as 8: bit 4 did not reach the DAC
+    path = tmp_path / "dac_sweep.txt"
+    path.write_text(sweep_text(seen={24: 8}))
+    with pytest.raises(post.PostError, match="code 24"):
+        post._sweep(path)
+
+
+def test_sweep_file_with_empty_lines_at_the_end_is_read(tmp_path):
+    path = tmp_path / "dac_sweep.txt"
+    path.write_text(sweep_text(end="\n\n\n"))
+    sweep = post._sweep(path)
+    assert len(sweep) == 64
+    assert sweep[23] == pytest.approx(-0.007)
+    path.write_text(sweep_text(end="\n  \n"))
+    assert post._sweep(path) == sweep
+
+
+def test_trim_run_with_a_lost_code_prints_no_figure(tmp_path, capsys):
+    time = numpy.linspace(0, 140e-9, 1401)
+    folder = run_folder(tmp_path, {"__time__": time, "fin": time * 0 + FIN, "dwell": time * 0 + 15e-9,
+                                   "first_code_at": time * 0 + 50e-9})
+    (folder / "dac_sweep.txt").write_text(sweep_text([code for code in range(64) if code != 35]))
+    assert post.main(["trim", "--dir", str(folder)]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "code 35" in printed.err
 
 
 def test_ripple_spur_of_known_modulation():
@@ -196,7 +291,7 @@ def test_ripple_spur_of_known_modulation():
     assert found["tail_ripple_b_pct"] == pytest.approx(0.018 / 0.35 * 100, rel=0.01)
 
 
-def cal_columns(time, lag_after, lag_before=97.0, code=45, cal_current=2e-3):
+def cal_columns(time, lag_after, lag_before=97.0, code=45, cal_current=2e-3, quads_after=None):
     logic = 1.2
     start_at, done_at = 72.05e-9, 215.05e-9
     clock = numpy.where(((time - 5e-9) % 10e-9) < 5e-9, logic, 0.0)
@@ -215,6 +310,15 @@ def cal_columns(time, lag_after, lag_before=97.0, code=45, cal_current=2e-3):
     }
     for bit in range(6):
         columns[f"code{bit}"] = 0 * time + logic * ((code >> bit) & 1)
+    # IF outputs of the quads: 200 MHz from the tone above the LO, 300 MHz from the one below, with the
+    # LO's phase error unless the quads see another one
+    error = numpy.radians(numpy.where(time < done_at, lag_before, lag_after if quads_after is None else 90.0 + quads_after) - 90.0)
+    wanted, image = 2 * math.pi * 200e6 * time, 2 * math.pi * 300e6 * time
+    columns.update({
+        "if_ip": 2.2 + 0.01 * numpy.cos(wanted) + 0.01 * numpy.cos(image), "if_in": 0 * time + 2.2,
+        "if_qp": 2.2 + 0.01 * numpy.cos(wanted + math.pi / 2 - error) + 0.01 * numpy.cos(image - math.pi / 2 + error),
+        "if_qn": 0 * time + 2.2, "upper": 0 * time + FIN / 2 + 200e6, "lower": 0 * time + FIN / 2 - 300e6,
+    })
     return columns
 
 
@@ -230,6 +334,38 @@ def test_cal_figures_of_known_run(tmp_path, capsys):
     assert printed["pd_current_ua"] == pytest.approx(0.3, rel=1e-3)
     assert printed["code_after"] == 45
     assert printed["vce_max_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("quads_after, lower", [(1.5, "quads"), (0.2, "lo")])
+def test_cal_rejection_is_the_lower_of_lo_and_quads(tmp_path, capsys, quads_after, lower):
+    time = numpy.linspace(0, 260e-9, 780001)
+    folder = run_folder(tmp_path, cal_columns(time, 90.5, quads_after=quads_after))
+    assert post.main(["cal", "--dir", str(folder)]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+    assert printed["irr_after_lo_db"] == pytest.approx(figures.image_rejection_db(0.5, 1.0), abs=0.2)
+    assert printed["irr_after_quads_db"] == pytest.approx(figures.image_rejection_db(quads_after, 1.0), abs=0.2)
+    assert printed["irr_after_db"] == printed[f"irr_after_{lower}_db"]
+    assert printed["irr_before_quads_db"] == pytest.approx(figures.image_rejection_db(7.0, 1.0), abs=0.1)
+
+
+def test_cal_without_tones_prints_nan(tmp_path, capsys):
+    time = numpy.linspace(0, 260e-9, 260001)
+    columns = cal_columns(time, 90.5)
+    columns["if_qp"] = 0 * time + 2.2
+    folder = run_folder(tmp_path, columns)
+    assert post.main(["cal", "--dir", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert printed["irr_after_quads_db"] == "nan"
+    assert printed["irr_after_db"] == "nan"
+    assert float(printed["irr_after_lo_db"]) > 40
+
+
+def test_cal_needs_the_if_outputs(tmp_path):
+    time = numpy.linspace(0, 260e-9, 26001)
+    columns = cal_columns(time, 90.0)
+    del columns["if_qn"]
+    folder = run_folder(tmp_path, columns)
+    assert post.main(["cal", "--dir", str(folder)]) == 1
 
 
 def test_cal_without_done_fails(tmp_path):

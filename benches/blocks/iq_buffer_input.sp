@@ -18,7 +18,7 @@ vin_p in_p 0 dc {vdd-cm_drop} ac 0.5
 vin_n in_n 0 dc {vdd-cm_drop} ac 0.5 180
 vsup vcc vcc_buf 0
 x1 vcc_buf 0 ib in_p in_n lo_p lo_n iq_buffer
-xl1 vcc 0 lo_p lo_n quad_load
+xl1 vcc 0 lo_p lo_n rf1_p rf1_n if1_p if1_n quad_load
 cd_p lo_p 0 30f
 cd_n lo_n 0 30f
 
@@ -28,7 +28,7 @@ vlo_n drv_n 0 dc 0 ac 0.5 180
 cbig_p drv_p ld_p 1
 cbig_n drv_n ld_n 1
 vprobe_p ld_p pin_p 0
-xl2 vcc 0 pin_p ld_n quad_load
+xl2 vcc 0 pin_p ld_n rf2_p rf2_n if2_p if2_n quad_load
 
 .control
 op
@@ -43,8 +43,8 @@ let v_fol = v(x1.fol_p)
 let v_lo = v(lo_p)
 let v_lo_load = v(pin_p)
 let v_quad_e = v(xl2.em_p)
-let v_if = v(xl2.if_p)
-let v_rf_b = v(xl2.rf_p)
+let v_if = v(if2_p)
+let v_rf_b = v(rf2_p)
 let v_tail = v(xl2.tail)
 let i_mixer = @q.xl2.xq7.qnpn13g2[ic]
 print i_buf i_pre_tail i_tail i_sink v_ib v_pre v_col v_fol v_lo v_lo_load

@@ -30,7 +30,7 @@ bsrc_n src_n 0 v=v(vcc)*(1-cm_drop/vdd)-0.25*amp*sin(6.283185307*5.5e9*time)*min
 rs_p src_p in_p 200
 rs_n src_n in_n 200
 xi vcc 0 ib_i in_p in_n lo_p lo_n iq_buffer
-xli vcc 0 lo_p lo_n quad_load
+xli vcc 0 lo_p lo_n rf_p rf_n if_p if_n quad_load
 cd_p lo_p 0 30f
 cd_n lo_n 0 30f
 

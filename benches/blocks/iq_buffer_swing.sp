@@ -37,8 +37,8 @@ xq vcc 0 ib_q in_qp in_qn lo_qp lo_qn iq_buffer
 
 * quad loads and detector stand-in
 vprobe_p lo_ip load_ip 0
-xli vcc 0 load_ip lo_in quad_load
-xlq vcc 0 lo_qp lo_qn quad_load
+xli vcc 0 load_ip lo_in rf_ip rf_in if_ip if_in quad_load
+xlq vcc 0 lo_qp lo_qn rf_qp rf_qn if_qp if_qn quad_load
 cd_ip lo_ip 0 30f
 cd_in lo_in 0 30f
 cd_qp lo_qp 0 30f

@@ -80,5 +80,19 @@ The CI run of commit 112a875, with attempt 7 and the smooth cal clock, took 70 m
 of ngspice: lock 174 in all (7.9 to 11.7 a run, 30,367 to 31,302 time points), cal 163, ripple 83, trim 55,
 powerup 6 and the core bench 6. The six cal runs of the project's rows again started last, about 50 minutes in.
 
+9. The lock bench with a maximum time step of 6 ps in place of 4 ps. Against 4 ps beside it on the same
+   netlists (commit 8a5f9a1, extracted divider and trim DAC) it read at fast, code 0, 10.3 GHz a drift of
+   0.249 against 0.280 deg, a lag of 84.763 against 84.600 deg, a swing of 418.94 against 418.75 mV, a largest
+   Vce of 1.4167 against 1.4174 V and the same lock time of 15.65 ns, and at slow, code 63, 11.65 GHz a drift
+   of 0.084 against 0.088 deg, a lag of 92.965 against 93.347 deg, 469.01 against 469.71 mV, 1.2970 against
+   1.2976 V and 6.23 against 5.89 ns. Time points fell from 30,463 to 21,977 and from 31,086 to 23,579. Kept:
+   every difference is small beside the margins of the lock rows.
+10. The ripple bench over 103 ns at 4 ps in place of 143 ns at 3 ps, with the spur read over the last four
+    ripple periods (40 ns, which hold whole periods of the LO at both band edges) with a plain window in place
+    of eight periods with a Blackman-Harris window. On the same netlists at fast and 10.3 GHz, the worst case
+    of the CI run of commit 112a875, the reference run read -37.067 dBc (taper, 63 to 143 ns) and -37.114 dBc
+    (plain window, 63 to 103 ns of the same run), and the shorter run -37.101 dBc, with 26,178 time points
+    against 47,688. Kept.
+
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
 14 cycles, so a cal run cannot be shorter than about 230 ns).

@@ -93,24 +93,25 @@ notes, each failure with its cause and fix, are in `doc/notes/`.
 
 ## Running it
 
-The tools are ngspice 45 with its d_cosim code model, Icarus Verilog 13, the OpenROAD flow scripts
-under `FLOW_HOME`, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with the packages that
-`.ci/run` pins, and `signoff`, the sign-off command installed on the machine. signoff judges every
-row of `signoff/sorrel_quad.limits.toml` and prints a verdict as its last line. Only `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The tools are ngspice 45 with its d_cosim code model, OpenVAF, Icarus Verilog 13, the OpenROAD flow
+scripts under `FLOW_HOME`, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 and `signoff`, the sign-off
+command installed on the machine. The Makefile installs the pinned Python packages of `requirements.txt`
+before anything that needs them. signoff judges every row of `signoff/sorrel_quad.limits.toml` and prints a
+verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
 
-The main job, the whole circuit calibrating itself at the typical corner:
+The main job, on a fresh clone: the packages, the controller, the drawn core and its extraction, the phase
+model, then the whole circuit calibrating itself at the typical corner (three runs, I and Q balanced and
+moved apart either way):
 
-    make rtl
-    signoff sim signoff/sorrel_quad.toml cal --corner tt
+    make main
 
 The tests and the whole sign-off, as CI runs them:
 
     make check
 
-`make check` builds the controller for d_cosim, runs the measurement tests with pytest, and then
-`signoff run` on every configuration in `signoff/`. `.ci/run` installs the pinned Python packages,
-checks that the tools are present and runs `make check`.
+`make check` builds everything, runs the measurement tests with pytest, and then `signoff run` on every
+configuration in `signoff/`. `.ci/run` checks that the tools are present and runs `make check`.
 
 CI took 70 minutes on 8 cores on a clean clone of commit 112a875, against the 60 minutes that the
 project keeps to (signoff/pending, ci_time; doc/notes/ci_time.rst). Almost all of it is `signoff run`. The
