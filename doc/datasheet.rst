@@ -9,10 +9,13 @@ ring tails while their sum stays constant. At start-up the controller ``sorrel_c
 twice through a sum and difference detector and a StrongARM comparator, the second time with Q inverted at
 the detector, and sets the rounded mean of the two codes. The detector and comparator are then powered down.
 
+A Verilog-A model of the trim, fitted in each run to the transistors' bit currents and phase, gives the
+phase error and amplitude imbalance against the code for the records that are too long for transistors.
+
 The figures of the whole circuit on this page are simulated with the divider and the trim DAC taken from
 the extraction of their layouts, wiring capacitance included, and the other blocks from their schematics.
-Block testbenches and the two records run on schematics, as each of them states, except where a figure
-names the extracted netlist.
+Block testbenches and the older records run on schematics, as each of them states, except where a figure
+names the extracted netlist. Figures of the model say so.
 
 Ports
 -----
@@ -90,6 +93,10 @@ exceed 1.5 V collector to emitter. It may also flow from lower vcc. The input bu
 its reference from vcc through rhigh, so the buffer draws some current before iref flows. Calibration needs the LO input present and the divider locked, which takes
 less than 50 ns after the supplies reach 90 %.
 
+The controller's clock must be stopped once done is high. With every input held and the clock stopped,
+``sorrel_cal`` draws 0.035 uW at the typical Liberty corner, against 168 uW with the 100 MHz clock still
+running (flow power report, see Calibration controller below).
+
 Calibration
 -----------
 
@@ -119,16 +126,17 @@ detector on or flips q_inv, which leaves 15 ns to settle.
 .. figure:: img/cal_tt.png
 
    Calibration at typical with I and Q moved about 4 degrees apart at the pins (cal bench, unbalance +1,
-   extracted divider and trim DAC, CI run of commit 112a875). Drawn by ``python3 -m sorrel.plots cal`` from
-   that run.
+   extracted divider and trim DAC, run of ``.ci/run`` on commit d420243). Drawn by
+   ``python3 -m sorrel.plots cal`` from that run. The title's figures are the lower of the LO and quad ones.
 
 Performance
 -----------
 
-The figures below are from the CI run of commit 112a875 (``signoff run signoff/sorrel_quad.toml``), with the
-divider and the trim DAC taken from the extraction of their layouts and the other blocks from their
-schematics. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and fast is ff with 2.625 V and 85 C,
-with the kit's matching resistor, capacitor and HBT corners.
+The figures below are from the run of ``.ci/run`` on a clean clone of commit d420243
+(``signoff run signoff/sorrel_quad.toml``), with the divider and the trim DAC taken from the extraction of
+their layouts and the other blocks from their schematics, and the two model rows from the Verilog-A model
+fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and fast is ff with
+2.625 V and 85 C, with the kit's matching resistor, capacitor and HBT corners.
 
 .. list-table::
    :header-rows: 1
@@ -140,23 +148,23 @@ with the kit's matching resistor, capacitor and HBT corners.
      - slow
      - fast
      - Unit
-   * - Image rejection at 5.5 GHz after calibration
+   * - Image rejection at 5.5 GHz after calibration, lower of LO and quads
      - at least 32
      - 66.3
      - 66.5
-     - 61.0
+     - 64.9
      - dB
-   * - Image rejection before calibration
+   * - Image rejection before calibration, lower of LO and quads
      - reported
-     - 52.0
-     - 54.4
-     - 51.1
+     - 47.9
+     - 45.8
+     - 45.2
      - dB
    * - Image rejection after calibration, I and Q 4 degrees apart, lower of both signs
      - at least 32 (stretch 40)
-     - 46.9
-     - 55.3
-     - 42.0
+     - 44.3
+     - 52.2
+     - 40.2
      - dB
    * - Image rejection before calibration, I and Q 4 degrees apart, higher of both signs
      - at most 32
@@ -164,18 +172,6 @@ with the kit's matching resistor, capacitor and HBT corners.
      - 31.0
      - 29.9
      - dB
-   * - Phase error after calibration, I and Q balanced
-     - 
-     - -0.02
-     - -0.01
-     - -0.09
-     - deg
-   * - Phase error after calibration, I and Q 4 degrees apart, larger of both signs
-     - 
-     - -0.34
-     - -0.18
-     - -0.30
-     - deg
    * - Calibration cycles, start to done
      - at most 16
      - 14
@@ -185,8 +181,8 @@ with the kit's matching resistor, capacitor and HBT corners.
    * - Power with calibration done
      - at most 40 at tt
      - 38.7
-     - 35.8
-     - 43.2
+     - 
+     - 
      - mW
    * - Detector and comparator current after calibration
      - at most 1
@@ -202,7 +198,7 @@ with the kit's matching resistor, capacitor and HBT corners.
      - V
    * - Largest Vce over the band and trim range, with power-down
      - at most 1.5
-     - 1.35
+     - 1.34
      - 1.31
      - 1.42
      - V
@@ -220,61 +216,100 @@ with the kit's matching resistor, capacitor and HBT corners.
      - ns
    * - Phase drift over the last 20 ns, worst of band and codes
      - at most 2
-     - 0.231
-     - 0.195
-     - 0.348
+     - 0.224
+     - 0.189
+     - 0.332
      - deg
    * - Lag of Q behind I, over the band and trim range
      - 0 to 180
-     - 83.2 to 96.3
-     - 83.1 to 96.5
-     - 84.2 to 95.1
+     - 83.6 to 96.1
+     - 83.3 to 96.3
+     - 84.3 to 94.9
      - deg
    * - I and Q swing at the quad load, smallest
      - at least 300
      - 436
-     - 470
+     - 469
      - 410
      - mVpp
    * - Phase error span below code 32
      - at least 6
-     - no figure
+     - 6.09
      - 5.16
      - 5.80
      - deg
    * - Phase error span above code 32
      - at least 6
-     - no figure
+     - 6.05
      - 5.27
      - 5.67
      - deg
    * - Largest step between adjacent codes
      - at most 0.25
-     - no figure
+     - 0.436
      - 0.387
      - 0.478
      - deg
    * - Spur at 100 MHz offset, 50 mVpp ripple on vcc, worse band edge
      - at most -35
-     - -37.3
+     - -37.2
      - -37.7
      - -37.1
      - dBc
+   * - Model against transistors, phase error at codes 0, 32 and 63 (model)
+     - at most 0.5
+     - 0.199
+     - 
+     - 
+     - deg
+   * - Smallest phase step between adjacent codes (model)
+     - at least 0
+     - 0.092
+     - 
+     - 
+     - deg
 
-The trim run at tt lost 7 of the 64 operating points of its DC sweep of the codes, so the trim rows have no
-tt figure in this run (6.28 and 6.07 deg of span and a largest step of 0.541 deg in the CI run of commit
-91c255a). The trim span at slow and fast and the code step at every corner are open in the project's pending
-list. With I and Q 4 degrees apart the loop ends within 0.34 degrees of quadrature at every corner, and the
-40 dB stretch is met in every case (doc/notes/trim_dac_drawn_settling.rst).
+Image rejection is taken from the LO fundamentals at the quad bases and through the receiver's quads from
+two small RF tones, and each row takes the lower figure (see Image rejection through the quads). With I and
+Q 4 degrees apart the quads read up to 5.5 dB below the fundamentals after calibration (slow, unbalance -1).
+At tt with unbalance +1 the loop ended 0.34 degrees from quadrature at the fundamentals (46.8 dB) and the
+quads read 44.3 dB. The 40 dB stretch is met at every corner, with 0.2 dB to spare at fast with unbalance +1
+(40.2 dB through the quads, 42.0 dB from the fundamentals). The trim span at slow and fast and the code step at every
+corner miss the specification, and analysis with three recorded attempts shows them out of reach
+(doc/notes/trim_mechanism.rst).
+
+Image rejection through the quads
+---------------------------------
+
+A switching quad follows the zero crossings of its LO, which wiring at the receiver's pins can move apart
+from the fundamental. The cal bench therefore feeds two RF tones of 10 mV peak differential EMF from
+2 x 50 ohm (-39 dBm available) through 0.5 pF into both quads, at the LO plus 200 MHz and minus 700 MHz, takes
+the two quads' IF phasors over whole periods, and forms the Hartley output with an exact quarter period of
+IF shift. The wanted tone's gain over the image's is the figure. The tones moved the LO's phase after
+calibration by less than 0.0001 degree and left the code unchanged, and added 0.14 % of time points
+(doc/notes/irr_through_quads.rst).
+
+Supply ripple
+-------------
+
+With 50 mVpp of 100 MHz square ripple on vcc (80 ps edges from 10 to 90 %) the ripple bench reads the
+sidebands of I at the LO plus and minus 100 MHz over the last 40 ns of a 103 ns run, four ripple periods
+with whole periods of the LO at both band edges, with a plain window. The worst case, fast at 10.3 GHz,
+reads -37.1 dBc.
+
+.. figure:: img/ripple_fast.png
+
+   Spectrum of I around the LO at fast and 10.3 GHz input, ripple bench, run of ``.ci/run`` on commit
+   d420243, extracted divider and trim DAC. Drawn by ``python3 -m sorrel.plots ripple``.
 
 Trim
 ----
 
 The trim bench steps the code through 0, 1, 31, 32, 62 and 63 at 11 GHz and reads the phase error (lag of Q
 behind I less 90 degrees) over the last 5 ns of each 10 ns step, at the quad bases and at the ring's own
-outputs, with the DAC's currents from a DC sweep of all 64 codes in the same bench. Figures from the CI run
-of commit 112a875, extracted divider and trim DAC. The tt run lost 7 of the 64 operating points of its DC
-sweep and gave no figures.
+outputs, with the DAC's currents from a DC sweep of all 64 codes in the same bench, each point starting from
+the one before (doc/notes/trim_dac_dc_sweep.rst). Figures from the run of ``.ci/run`` on commit d420243,
+extracted divider and trim DAC.
 
 .. list-table::
    :header-rows: 1
@@ -284,47 +319,47 @@ sweep and gave no figures.
      - slow (deg)
      - fast (deg)
    * - 0
-     - no figure
+     - -6.36 / +2.44
      - -5.41 / +4.91
      - -6.10 / +0.13
    * - 1
-     - no figure
+     - -5.93 / +2.40
      - -5.03 / +4.81
      - -5.63 / +0.20
    * - 31
-     - no figure
+     - -0.35 / -0.55
      - -0.26 / -0.45
      - -0.41 / -0.59
    * - 32
-     - no figure
+     - -0.28 / -0.71
      - -0.25 / -0.57
      - -0.31 / -0.69
    * - 62
-     - no figure
+     - +5.46 / -3.23
      - +4.71 / -5.54
      - +5.05 / -1.15
    * - 63
-     - no figure
+     - +5.77 / -3.25
      - +5.01 / -5.63
      - +5.36 / -1.09
    * - Mean step, codes 1 to 31, quad bases
-     - no figure
+     - 0.186
      - 0.159
      - 0.174
    * - Steps 0 to 1 and 62 to 63, quad bases
-     - no figure
+     - 0.436 / 0.312
      - 0.387 / 0.303
      - 0.478 / 0.314
    * - DAC step at the 31 to 32 carry (LSB)
-     - no figure
-     - 0.9997
-     - 0.9998
+     - 1.0002
+     - 1.0001
+     - 1.0001
    * - Largest change within a step's window (settling)
-     - no figure
+     - 0.040
      - 0.105
-     - 0.041
+     - 0.040
    * - Amplitude imbalance at codes 0 and 63 (dB)
-     - no figure
+     - 0.055
      - 0.034
      - 0.097
 
@@ -336,6 +371,57 @@ LSB within 0.03 %. On the extracted core the phase within each step's window sti
 degrees (0.08 to 0.22 before the DAC's gate lines were drawn beside their bits), because the drawn DAC
 settles more slowly than the schematic (doc/notes/trim_dac_drawn_settling.rst), so these step figures are not
 fully settled; on the schematic the change was 0.01 degrees or less.
+
+Phase model
+-----------
+
+``model/sorrel_phase.va`` gives the phase error and the Q over I amplitude at the quad bases against the
+code bits, vcc and temperature. The steered fraction x = (I_a - I_b) / (I_a + I_b) is built from the trim
+DAC's fixed halves and its six bit currents, a set bit going to the I stage's tail, and the phase error is
+an offset plus a linear and a cubic term in x, which carry the flat middle and the steep ends of the
+measured curve (doc/notes/model.rst). The model bench fits it in its own run: the bit currents from a DC walk
+of code 0 and the six one-hot codes, the LO path's phase at codes 4, 16, 48 and 60, and the compiled model
+judged against the transistors at codes 0, 32 and 63, which the fit does not use.
+
+Figures from the model bench in the CI run of commit d420243 at tt, transistors on the extracted divider and
+trim DAC, model with the parameters fitted in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Transistors (deg)
+     - Model (deg)
+     - Transistors, Q/I (dB)
+     - Model, Q/I (dB)
+   * - 0
+     - -6.116
+     - -6.304
+     - 0.060
+     - 0.054
+   * - 32
+     - -0.271
+     - -0.224
+     - -0.000
+     - -0.001
+   * - 63
+     - +5.566
+     - +5.765
+     - -0.059
+     - -0.054
+
+The model agrees within 0.199 deg (row model_agree, at most 0.5 deg). The fit's residual at its four codes
+is 0.017 deg rms, its coefficients are -0.269 deg of offset, 7.328 deg of linear and 51.78 deg of cubic term,
+and the bit currents read 3.134, 6.268, 12.535, 25.070, 50.140 and 100.280 uA against fixed halves of
+152.225 uA. The model's smallest step between adjacent codes is +0.092 deg, at code 31 (row trim_monotonic,
+at least 0). The controller's two searches run on the model with no detector skew or offset end at code 34
+(-0.039 deg). The model's temperature and supply terms are zero, so it holds at the corner of its fit only.
+
+.. figure:: img/model_tt.png
+
+   Phase error against code: the model at every code and the transistors at the model bench's seven codes
+   (tt), with the trim bench's six codes at slow and fast. CI run of commit d420243, extracted divider and
+   trim DAC. Drawn by ``python3 -m sorrel.plots model``.
 
 Lock range
 ----------
@@ -428,6 +514,39 @@ after done to the end of the run. The device with the largest value follows each
 The lock bench also ramps the supplies down, removing iref as vcc falls through 1.5 V, and its largest
 Vce over the band and trim range is in the performance table above.
 
+Calibration controller
+----------------------
+
+``sorrel_cal`` goes through the kit's OpenROAD flow on sg13g2_stdcell (``flow/run.sh``). It is timed at the
+slow Liberty corner (1.08 V, 125 C) for setup and at the fast one (1.32 V, -40 C) for hold, each with a 5 %
+derate on early and late paths, from the routed database and its extracted parasitics. Power after done
+comes from OpenROAD's power report at the typical Liberty corner (1.2 V, 25 C) with every input held. The
+report needs a clock for its activities, so the stopped clock is a clock of 1 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - Worst setup slack, slow corner, 100 MHz
+     - 5.93 ns
+     - flow_setup, at least 0
+   * - Worst hold slack, fast corner
+     - 0.090 ns
+     - flow_hold, at least 0
+   * - Routing and antenna violations
+     - 0
+     - flow_route, 0
+   * - Power after done, clock stopped
+     - 0.035 uW
+     - controller_power, at most 0.1 mW
+   * - Power after done, clock running at 100 MHz
+     - 168 uW
+     - reported
+
+Figures from the flow bench in the CI run of commit d420243.
+
 Drawn core
 ----------
 
@@ -477,21 +596,21 @@ tracks stand a free slot from tracks that switch, and the two tails are kept apa
 Known limitations
 -----------------
 
+- The trim span at slow and fast (5.16 to 5.80 degrees against 6) and the largest code step at every corner
+  (0.387 to 0.478 degrees against 0.25, at the ends of the range) miss the specification. Three recorded
+  attempts and an analysis show both out of reach with this steering (doc/notes/trim_mechanism.rst).
+- The mismatch row runs as a record and not in CI, and its bench takes the detector's and comparator's
+  offsets as zero (doc/notes/mismatch_bench.rst, doc/records/mismatch_irr.md). The detector's I-Q skew is
+  -0.49 to +0.55 degrees on 10 samples at typical (block testbench), beyond the 0.3 degree budget on half of
+  them, and averaging the two codes cancels offset only where the phase per code is uniform.
+- Untrimmed amplitude imbalance under mismatch (0.22 to 0.37 dB on the mismatch bench's first six samples)
+  takes most of the margin of the 32 dB row.
+- The model's temperature and supply terms are zero, so the model holds at the corner of its fit only, and
+  the model sweep and yield records are not built.
 - The drawn trim DAC settles in 6.8 to 11.5 ns at slow, against 1.6 to 5.6 ns on the schematic, while the
-  comparator decides 5 ns after each code change. The loop still ends within 0.34 degrees of quadrature in
-  every cal run of the CI run of commit 112a875 (doc/notes/trim_dac_drawn_settling.rst).
-- The trim bench's DC sweep of the codes lost 7 of its 64 operating points at tt in that run, so the trim
-  rows have no tt figure there.
-- The trim span (below 6 degrees each side on the extracted core) and the largest code step (over 0.25
-  degrees at the ends of the range) miss the specification.
+  comparator decides 5 ns after each code change (doc/notes/trim_dac_drawn_settling.rst).
 - The supplies must ramp over at least 40 ns. A faster ramp takes the divider tails above 1.5 V.
-- The Verilog-A model, its agreement with the transistors and the mismatch row are not built yet. A
-  partial mismatch record (doc/records/mismatch.md, 4 seeds at each corner, schematic of an earlier
-  commit) shows the trim DAC's carries within 0.06 LSB of one LSB. The detector was since rebuilt for
-  matching: its I-Q skew is -0.49 to +0.55 degrees on 10 samples at typical (block testbench), beyond the
-  0.3 degree budget on half of them. Its offset, 3.8 degrees sigma with filter resistors 0.5 um wide, fell
-  to 1.1 degrees sigma on three samples with them 2 um wide; the rest can still let the two searches clip
-  against the trim range.
+- The controller's clock must be stopped after done.
 - At the crossing ss_bcs_hot the input buffer injects 562 mVpp (530 mVpp at 2.375 V) against its 600 mVpp
   budget (block testbench); the lock range there was not run.
 - Noise is not characterised.

@@ -520,3 +520,98 @@ case below names the fix that was made and the bench, row or record that now cov
        after calibration by 0.2 deg).
      - doc/notes/ci_time.rst; README bench table
 
+The phase model, its bench, the mismatch bench and the measurement through the quads were then read by a
+reviewer who had no part in them, with pytest, one trim run at tt and hand calculation with the project's own
+functions. The calibration's sign, the steered fraction, the separation of fit and reference codes, the check
+of the compiled model, the failure of stopped or lost runs, the single session of a mismatch sample, the sign
+and normalisation of the Hartley figure and the tones' effect on the LO were found to hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model bench's own transistor phase at codes 0 and 63 moves with its step limit and schedule by about
+       as much as agree_deg: the trim bench (2 ps, code 0 held from power-up) read -6.363 and +5.774 deg where
+       the model bench (4 ps, code 0 reached from code 4) read -6.116 and +5.566 deg, on the same netlists at
+       tt.
+     - erodes model_agree
+     - None yet. A tight reference run of the model bench's LO path at 2 ps, with the movement at codes 0, 32
+       and 63 recorded, is next.
+     - model bench; doc/notes/model.rst
+   * - No run shows on transistors that a wrong bit current moves the phase as the model says: the planted
+       fault's turn-back at code 31 is read from the model alone.
+     - misleading report
+     - None yet. Code 31 in the model bench's schedule (about 3,000 time points) with the transistors' step
+       from 31 to 32 printed beside min_step_deg is the fix asked for.
+     - fault dac_msb_switch_narrow; row trim_monotonic
+   * - The model's odd cubic was chosen on the codes it is judged at, and fits mismatch samples poorly (0.07 to
+       0.21 deg rms against 0.017 nominal). At tt sample 10001 the model gave -0.022 deg at code 23 where the
+       transistors read +0.406 deg, because a mismatch between the tail mirrors offsets the ring's fraction and
+       makes an even term.
+     - erodes mismatch_irr
+     - None yet. x read at the ring tails, an x squared term and a fifth fit code are asked for.
+     - mismatch bench (fit_rms_deg, model and transistor error at the code reached)
+   * - No limit holds the settling of the windows that are fitted and judged. A 0.25 deg creep at code 4 moves
+       the code reached on the tt curve from 34 to 33.
+     - minor
+     - None yet: settling is printed and not judged.
+     - model and mismatch benches (settling figures)
+   * - The model's temperature and supply terms are never fitted or judged, and make model-sweep does not
+       exist.
+     - blocks the specified model
+     - Open: the model holds at the corner of its fit only, as its note states.
+     - signoff/pending (model_sweep_record)
+   * - make yield does not exist, and the joint spread it would draw from has no detector or comparator column.
+     - blocks the specified record
+     - Open.
+     - signoff/pending (yield_record)
+   * - The mismatch bench calibrates with an ideal detector and comparator. With a raw error of -1.57 deg, 3.5
+       deg of offset and 0.55 deg of skew the tt curve leaves 1.42 deg, which with fast sample 10001's 0.365 dB
+       imbalance gives 32.26 dB against the 33.45 dB reported.
+     - erodes mismatch_irr
+     - Open: settled detector readings at both settings of q_inv in the same session are asked for.
+     - signoff/pending (mismatch_irr, mismatch_detector_offset)
+   * - mismatch_irr is taken from the LO fundamentals only, while the cal rows take the lower of the LO and the
+       quads.
+     - erodes mismatch_irr
+     - Open: the two RF tones in the mismatch session.
+     - signoff/pending (mismatch_irr)
+   * - Through the quads, a mismatch sample of the cal bench reads 38.00 dB against 46.53 dB from the LO,
+       because the receiver model's own devices are drawn too and its two quads differ by 0.19 dB of IF gain.
+     - misleading report
+     - None yet. The receiver's own imbalance is to be measured and printed, or its devices kept out of the
+       draw.
+     - cal bench with samples
+   * - Untrimmed amplitude imbalance takes most of mismatch_irr's margin: Q over I read 0.22 to 0.37 dB on six
+       samples, and the row fails at 0.437 dB with no phase error.
+     - erodes mismatch_irr
+     - Open: find and size down the source of the amplitude mismatch, and give it a budget.
+     - mismatch record (q_over_i_reached_db)
+   * - CI is over its budget with the mismatch row in it: about 630 to 715 CPU-minutes against about 500.
+     - blocks CI
+     - The mismatch row's 30 samples run as the record make mismatch-irr-record and not in CI.
+     - signoff/pending (mismatch_irr, ci_time); README bench table
+   * - The old mismatch record and the mismatch row come from different benches.
+     - misleading report
+     - doc/records/mismatch_irr.md is written from the mismatch bench's own runs; the old record stays as it
+       was and is marked partial.
+     - make mismatch-irr-record; signoff/pending (mismatch_record_partial)
+   * - The project's row cal_unbalanced_before (at most 32 dB) takes the lower of the two figures before start,
+       which errs towards passing while the receiver model is still settling.
+     - minor
+     - None yet: the higher of the two is asked for on that row.
+     - cal bench, unbalanced cases
+   * - figures.hartley_rejection_db does not check that its window holds whole periods of both IF tones: a 25
+       ns window with tones at 200 and 300 MHz reads 9.87 dB against 41.2 dB. The bench's 10 and 20 ns windows
+       do hold them.
+     - minor
+     - None yet: a check as in sideband_whole_dbc is asked for.
+     - tests/test_figures.py
+   * - The pending list and the model note were stale.
+     - minor
+     - Pending list rewritten, note corrected.
+     - signoff/pending

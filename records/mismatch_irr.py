@@ -45,9 +45,22 @@ def cause(found):
     return "curve"
 
 
+def stopped(log):
+    """The error that the bench printed for a session that stopped, or None."""
+    for line in log.read_text().splitlines():
+        if line.startswith("mismatch: ") and ("failed" in line or "stopped" in line):
+            return line[len("mismatch: "):].strip()
+    return None
+
+
 def read_sample(folder):
+    """The sample's figures, or {"stopped": the bench's error} for a session that stopped."""
     log = Path(folder) / "command.log"
     try:
+        if not any(" = " in line for line in log.read_text().splitlines()):
+            error = stopped(log)
+            if error:
+                return {"stopped": error}
         printed = read_printed(log)
     except (PostError, OSError) as error:
         raise RecordError(f"{folder}: {error}") from None
@@ -76,9 +89,15 @@ def read_run(out, samples):
         if len(numbers) != samples:
             raise RecordError(f"{corner}: {len(numbers)} samples, not {samples}")
         for number in numbers:
-            row = {"corner": corner, "sample": number, **read_sample(found[(corner, number)])}
-            row["cause"] = cause(row)
-            row["status"] = "met" if not row["cause"] else "missed"
+            figures_found = read_sample(found[(corner, number)])
+            row = {"corner": corner, "sample": number}
+            if "stopped" in figures_found:
+                row.update({name: math.nan for name in FIGURES})
+                row.update(status="stopped", cause=figures_found["stopped"])
+            else:
+                row.update(figures_found)
+                row["cause"] = cause(row)
+                row["status"] = "met" if not row["cause"] else "missed"
             rows.append(row)
     return rows
 
@@ -94,13 +113,19 @@ def summary(rows, command, source):
              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         chosen = [row for row in rows if row["corner"] == corner]
-        values = sorted(row["irr_db"] for row in chosen)
-        raw = [row["raw_error_deg"] for row in chosen]
-        codes = sorted(int(row["code_reached"]) for row in chosen)
+        ran = [row for row in chosen if row["status"] != "stopped"]
+        if not ran:
+            lines.append(f"| {corner} | {len(chosen)} | 0 | none | none | none | none |")
+            continue
+        values = sorted(row["irr_db"] for row in ran)
+        raw = [row["raw_error_deg"] for row in ran]
+        codes = sorted(int(row["code_reached"]) for row in ran)
         median = (values[(len(values) - 1) // 2] + values[len(values) // 2]) / 2
         lines.append(f"| {corner} | {len(chosen)} | {sum(row['status'] == 'met' for row in chosen)} | {values[0]:.2f} | "
                      f"{median:.2f} | {min(raw):+.2f} to {max(raw):+.2f} | {codes[0]} to {codes[-1]} |")
-    misses = [row for row in rows if row["status"] != "met"]
+    lines += ["", "Lowest and median are over the samples whose session ran to the end; a stopped sample fails the row."]
+    misses = [row for row in rows if row["status"] == "missed"]
+    stops = [row for row in rows if row["status"] == "stopped"]
     lines.append("")
     if misses:
         lines.append("Samples under 32 dB:")
@@ -109,8 +134,14 @@ def summary(rows, command, source):
             lines.append(f"- {row['corner']} sample {row['sample']}: {row['irr_db']:.2f} dB at code {row['code_reached']:.0f}, "
                          f"Q/I {row['q_over_i_reached_db']:+.3f} dB, phase error {row['transistor_error_reached_deg']:+.3f} deg, "
                          f"caused by the {row['cause']}")
-    else:
+    elif not stops:
         lines.append("Every sample meets 32 dB.")
+    if stops:
+        lines.append("")
+        lines.append("Samples whose session stopped, with the bench's error:")
+        lines.append("")
+        for row in stops:
+            lines.append(f"- {row['corner']} sample {row['sample']}: {row['cause']}")
     lines.append("")
     lines.append("The per-sample figures are in mismatch_irr.csv beside this file.")
     return "\n".join(lines) + "\n"
@@ -135,9 +166,11 @@ def main(argv=None):
         writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
         writer.writeheader()
         for row in rows:
-            writer.writerow({name: (f"{value:.6g}" if isinstance(value, float) else value) for name, value in row.items()})
+            writer.writerow({name: ("" if isinstance(value, float) and math.isnan(value) else f"{value:.6g}" if isinstance(value, float) else value)
+                             for name, value in row.items()})
     Path(args.summary).write_text(summary(rows, args.command, args.source))
-    print(f"mismatch_irr: {sum(row['status'] == 'met' for row in rows)} of {len(rows)} samples meet {LIMIT_DB:g} dB")
+    print(f"mismatch_irr: {sum(row['status'] == 'met' for row in rows)} of {len(rows)} samples meet {LIMIT_DB:g} dB, "
+          f"{sum(row['status'] == 'stopped' for row in rows)} stopped")
     return 0
 
 

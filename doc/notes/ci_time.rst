@@ -94,5 +94,16 @@ powerup 6 and the core bench 6. The six cal runs of the project's rows again sta
     (plain window, 63 to 103 ns of the same run), and the shorter run -37.101 dBc, with 26,178 time points
     against 47,688. Kept.
 
+The run of ``.ci/run`` on a clean clone of commit d420243, with attempts 9 and 10, the model bench and two
+more planted faults, took 87 minutes. The mismatch record shared the machine for about half of it (eight runs
+at lower priority), so the figure is high by an amount that was not measured. Its runs: lock 21,960 to 23,646
+time points, ripple 26,164 to 27,163, trim 64,009, cal 59,670 to 60,752 and the model bench's LO path 40,138.
+The planted faults took about 14 minutes at the end, most of it the model bench run of the fault on the trim
+DAC's switches, which runs alone.
+
+The mismatch row was left out of CI. Its bench takes 23,600 to 24,300 time points and 6 to 9 CPU-minutes a
+sample (doc/notes/mismatch_bench.rst), about 225 CPU-minutes for its 30 samples, which would take CI to about
+90 minutes. It runs as the record ``make mismatch-irr-record``.
+
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
 14 cycles, so a cal run cannot be shorter than about 230 ns).

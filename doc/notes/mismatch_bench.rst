@@ -150,3 +150,15 @@ within 0.08 dB of the present schedule's at every sample of the three corners (3
 A step limit of 5 ps was tried on tt sample 10001 in the second schedule, with only the step changed. It cut
 the session from 24,530 to 20,840 time points, but moved the fit points by 0.03 to 0.09 deg and the phase at
 the code reached by 0.18 deg, and the calibration reached code 22 instead of 23. The bench keeps 4 ps.
+
+Stopped walks
+-------------
+
+In the record run of commit d420243 (10 samples a corner) the DAC walk of some samples stopped with a time
+step too small in the receiver model's npn13G2 between codes 8 and 16 (tt sample 5, slow sample 3 and
+others, doc/records/mismatch_irr.md), and the bench failed those samples as it must. The walk is a DC sweep
+of the whole circuit, which meets the convergence trouble that the trim bench's sweep of the codes met
+(doc/notes/trim_dac_dc_sweep.rst). That bench converged at every code and on ten mismatch samples with
+rshunt=1e10 and gmin stepped by a factor of 3, and the same options in the session deck are the fix to try
+next. They were not tried here.
+

@@ -86,7 +86,7 @@ simulations in its own folder, each through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_N
    operating point at code 0 did not converge, and the divider's injection nodes have 1 kohm to ground
    instead, which carries no current at DC. A bit current is the mean of what it adds to side a
    and takes from side b, against code 0. A sweep that stops leaves a short table, which fails the bench.
-2. The LO path at 11 GHz with the detector off, in one transient of 160 ns with a 4 ps step limit: power-up
+2. The LO path at 11 GHz with the detector off, in one transient of 154 ns with a 4 ps step limit: power-up
    and lock at code 4, then codes 0, 16, 32, 48, 60 and 63, 12 ns each. The code bits change through
    standard cells on tanh edges of 80 ps from 10 to 90 %. Phase error and Q over I are taken at the quad
    bases over the last 5 ns of each code, and settling is the change of the phase error between the two
@@ -121,3 +121,16 @@ CPU-minutes on a shared machine (10.6 in a second run with the same figures), an
 CPU-seconds. The controller's two searches run on the fitted model with no detector skew or offset
 (``sorrel.model.calibrate``) reach code 34, where the model reads -0.039 deg. An earlier run of the same bench with
 code 0 held from power-up and 13 ns a code gave 0.169 deg (41,654 time points, 11.4 CPU-minutes).
+
+Monotonic trim
+--------------
+
+The bench also runs the compiled model at all 64 codes and prints the smallest step between adjacent codes
+as ``min_step_deg``, which the project's row trim_monotonic holds at or above 0 deg, because the
+controller's search cannot settle on a code where the curve turns back. The model carries the bit currents
+of the DAC's own readout, so a bit that gives the wrong current shows there. In a run on the working tree
+before commit d420243, at tt, the smallest step was +0.092 deg, at code 31. The planted fault
+``tests/faults/dac_msb_switch_narrow.patch`` sizes the most significant bit's switches 1.6 um wide instead of
+16 um in the schematic and the layout alike, so that LVS still matches. In a copy with the fault, bit 5 gave
+94.55 uA against 96.68 uA for the other five together, and the smallest step read -0.068 deg at code 31
+while model_agree still read 0.185 deg, because the model and the transistors move together.
