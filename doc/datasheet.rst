@@ -423,6 +423,44 @@ at least 0). The controller's two searches run on the model with no detector ske
    (tt), with the trim bench's six codes at slow and fast. CI run of commit d420243, extracted divider and
    trim DAC. Drawn by ``python3 -m sorrel.plots model``.
 
+Mismatch
+--------
+
+The mismatch bench runs each mismatch sample in one ngspice session: the trim DAC's bit currents from a DC
+walk of the codes, lock and four windows at the fit codes, a pause in which the sample's own model is fitted
+and the controller's two searches run on it, and one window at the code reached, where the image rejection is
+taken on transistors from the LO fundamentals (doc/notes/mismatch_bench.rst). The detector's and comparator's
+offsets are not simulated and are taken as zero. The row runs as a record and not in CI. From
+``make mismatch-irr-record`` on commit d420243 (doc/records/mismatch_irr.md), extracted divider and trim DAC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples run to the end
+     - Lowest (dB)
+     - Median (dB)
+     - Raw error at code 32 (deg)
+   * - tt
+     - 9 of 10
+     - 38.0
+     - 42.4
+     - -1.05 to +1.44
+   * - slow
+     - 9 of 10
+     - 37.8
+     - 42.4
+     - -1.88 to +0.83
+   * - fast
+     - 8 of 10
+     - 39.3
+     - 41.7
+     - -1.35 to +1.28
+
+Every sample that ran meets 32 dB. Four sessions stopped with a time step too small, three in the DC walk
+of the codes, and they fail the row. Under mismatch the sample's spans range from 4.17 to 7.44 degrees and the
+DAC's carry from 31 to 32 from 0.95 to 1.15 LSB.
+
 Lock range
 ----------
 
@@ -603,8 +641,8 @@ Known limitations
   offsets as zero (doc/notes/mismatch_bench.rst, doc/records/mismatch_irr.md). The detector's I-Q skew is
   -0.49 to +0.55 degrees on 10 samples at typical (block testbench), beyond the 0.3 degree budget on half of
   them, and averaging the two codes cancels offset only where the phase per code is uniform.
-- Untrimmed amplitude imbalance under mismatch (0.22 to 0.37 dB on the mismatch bench's first six samples)
-  takes most of the margin of the 32 dB row.
+- Untrimmed amplitude imbalance under mismatch (up to 0.22 dB at the code reached in the mismatch record,
+  0.37 dB on another sample of ``--seed 1``) takes a large part of the margin of the 32 dB row.
 - The model's temperature and supply terms are zero, so the model holds at the corner of its fit only, and
   the model sweep and yield records are not built.
 - The drawn trim DAC settles in 6.8 to 11.5 ns at slow, against 1.6 to 5.6 ns on the schematic, while the

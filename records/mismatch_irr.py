@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sorrel import figures  # noqa: E402
-from sorrel.plots import read_printed  # noqa: E402
+from sorrel.plots import PRINTED, read_printed  # noqa: E402
 from sorrel.post import PostError  # noqa: E402
 
 LIMIT_DB = 32.0
@@ -49,7 +49,7 @@ def stopped(log):
     """The error that the bench printed for a session that stopped, or None."""
     for line in log.read_text().splitlines():
         if line.startswith("mismatch: ") and ("failed" in line or "stopped" in line):
-            return line[len("mismatch: "):].strip()
+            return re.sub(r"ngspice failed in \S+: ", "ngspice failed: ", line[len("mismatch: "):].strip())
     return None
 
 
@@ -57,7 +57,7 @@ def read_sample(folder):
     """The sample's figures, or {"stopped": the bench's error} for a session that stopped."""
     log = Path(folder) / "command.log"
     try:
-        if not any(" = " in line for line in log.read_text().splitlines()):
+        if not any(PRINTED.match(line) for line in log.read_text().splitlines()):
             error = stopped(log)
             if error:
                 return {"stopped": error}
@@ -126,7 +126,8 @@ def summary(rows, command, source):
     lines += ["", "Lowest and median are over the samples whose session ran to the end; a stopped sample fails the row."]
     misses = [row for row in rows if row["status"] == "missed"]
     stops = [row for row in rows if row["status"] == "stopped"]
-    lines.append("")
+    if misses or not stops:
+        lines.append("")
     if misses:
         lines.append("Samples under 32 dB:")
         lines.append("")

@@ -69,11 +69,11 @@ def test_a_garbled_figure_fails(tmp_path):
 def test_a_stopped_session_is_recorded_and_fails_the_sample(tmp_path):
     write_run(tmp_path, {})
     log = tmp_path / "spec" / "mismatch" / "slow_sample_1" / "command.log"
-    log.write_text("mismatch: ngspice failed in somewhere: Error: Transient op failed, timestep too small\n")
+    log.write_text("mismatch: ngspice failed in somewhere: doAnalyses: TRAN:  Timestep too small; time = 9.3e-08\n")
     rows = record.read_run(tmp_path, 2)
     stopped = [row for row in rows if row["status"] == "stopped"]
     assert [(row["corner"], row["sample"]) for row in stopped] == [("slow", 1)]
-    assert "timestep too small" in stopped[0]["cause"]
+    assert "Timestep too small" in stopped[0]["cause"]
     text = record.summary(rows, "signoff sim x", "test")
     assert "| slow | 2 | 1 |" in text
     assert "slow sample 1: ngspice failed" in text

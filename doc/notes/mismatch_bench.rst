@@ -154,9 +154,10 @@ the code reached by 0.18 deg, and the calibration reached code 22 instead of 23.
 Stopped walks
 -------------
 
-In the record run of commit d420243 (10 samples a corner) the DAC walk of some samples stopped with a time
-step too small in the receiver model's npn13G2 between codes 8 and 16 (tt sample 5, slow sample 3 and
-others, doc/records/mismatch_irr.md), and the bench failed those samples as it must. The walk is a DC sweep
+In the record run of commit d420243 (10 samples a corner) the DAC walk of three samples stopped with a time
+step too small, at tt sample 5 in the receiver model's npn13G2 between codes 8 and 16, and at slow sample 3
+and fast sample 5 (doc/records/mismatch_irr.md). A fourth, fast sample 1, stopped at 93 ns, the end of its
+transient, in the input buffer's npn13G2. The bench failed those samples as it must. The walk is a DC sweep
 of the whole circuit, which meets the convergence trouble that the trim bench's sweep of the codes met
 (doc/notes/trim_dac_dc_sweep.rst). That bench converged at every code and on ten mismatch samples with
 rshunt=1e10 and gmin stepped by a factor of 3, and the same options in the session deck are the fix to try

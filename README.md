@@ -93,7 +93,8 @@ The mismatch row runs as a record and not in CI, because its 30 samples take abo
 would take CI to about 90 minutes (`make mismatch-irr-record`, doc/records/mismatch_irr.md). Its bench
 simulates each sample's own DAC currents, phase curve and fit, runs the controller's searches on the
 sample's model and then the transistors at the code reached, but takes the detector's and comparator's
-offsets as zero.
+offsets as zero. In its run on commit d420243 the 26 samples that ran to the end met 32 dB (lowest 37.8 dB,
+slow), and 4 sessions stopped with a time step too small, which fails the row.
 
 | Row of `sorrel_core` | Limit | Worst (others) | Where | Netlist | Status |
 |---|---|---|---|---|---|
