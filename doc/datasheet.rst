@@ -593,7 +593,7 @@ mirrored about the I-Q axis, the load resistors as their three modelled segments
 DAC's units in common-centroid order inside rings of dummies, and I and Q routes of equal length
 (doc/notes/core_layout.rst). ``layout/reduce.py`` merges the extraction's parallel units into instances with
 ``m`` and leaves out dummies with every terminal on one net, and every bench of the whole circuit simulates
-that netlist. ``signoff run signoff/sorrel_core.toml`` in the CI run of commit 112a875 found no DRC errors in
+that netlist. ``signoff run signoff/sorrel_core.toml`` in the run of ``.ci/run`` on commit d420243 found no DRC errors in
 either cell, matched both merged extractions against their schematics and layouts in LVS, and caught the
 planted layout fault.
 
