@@ -97,13 +97,7 @@ def code_sources(rows, reach_at, tau=model.EDGE_TAU):
     last = rows[-1][0]
     for bit in range(model.BITS):
         walk = (f"0.5*(tanh((v(walk) - {bit + 0.5:g})/{WALK_WIDTH:g}) - tanh((v(walk) - {bit + 1.5:g})/{WALK_WIDTH:g}))")
-        level = rows[0][0] >> bit & 1
-        terms = [f"{level}"]
-        for code, start, _, _ in rows[1:]:
-            new = code >> bit & 1
-            if new != level:
-                terms.append(f"{new - level:+d}*0.5*(1 + tanh((time - {start:.6g})/{tau:.6g}))")
-            level = new
+        terms = model.edge_terms(rows, bit, tau)
         final = last >> bit & 1
         terms.append(f"+(v(reach{bit}) - {final})*0.5*(1 + tanh((time - {reach_at:.6g})/{tau:.6g}))")
         lines.append(f"vreach{bit} reach{bit} 0 dc {final}")

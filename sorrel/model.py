@@ -153,17 +153,23 @@ def schedule(order=ORDER, first_end=FIRST_WINDOW_END, dwell=DWELL, window=WINDOW
     return rows
 
 
+def edge_terms(rows, bit, tau=EDGE_TAU):
+    """One bit's level through a schedule of codes: its first level and a tanh step of time at each change."""
+    level = rows[0][0] >> bit & 1
+    terms = [f"{level}"]
+    for code, start, _, _ in rows[1:]:
+        new = code >> bit & 1
+        if new != level:
+            terms.append(f"{new - level:+d}*0.5*(1 + tanh((time - {start:.6g})/{tau:.6g}))")
+        level = new
+    return terms
+
+
 def code_sources(rows, tau=EDGE_TAU):
     """Netlist lines that drive the code pins through standard cells, every bit edge a tanh of time."""
     lines = []
     for bit in range(BITS):
-        level = rows[0][0] >> bit & 1
-        terms = [f"{level}"]
-        for code, start, _, _ in rows[1:]:
-            new = code >> bit & 1
-            if new != level:
-                terms.append(f"{new - level:+d}*0.5*(1 + tanh((time - {start:.6g})/{tau:.6g}))")
-            level = new
+        terms = edge_terms(rows, bit, tau)
         lines.append(f"bbit{bit} bit{bit} 0 v = {{vdd_logic}}*({' '.join(terms)})")
         lines.append(f"xbit{bit} code{bit} bit{bit} drive 0 sg13g2_buf_1")
     return "\n".join(lines) + "\n"
