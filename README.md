@@ -7,8 +7,8 @@ emitter-coupled pairs, with the tone injected into the ring's tails, and deliver
 6-bit current DAC that steers current between the two tails while their sum stays constant. At
 start-up the controller `sorrel_cal` searches the trim code twice through a sum and difference
 detector and a StrongARM comparator, the second time with Q inverted at the detector, and sets the
-rounded mean of the two results, so that detector and comparator offsets cancel. The detector and
-comparator are then powered down.
+rounded mean of the two results, which cancels detector and comparator offset where the phase per
+code is uniform. The detector and comparator are then powered down.
 
 ```
               iref            code[5:0]
