@@ -25,19 +25,21 @@ xrl4c l4b q_n vss rppd w=16u l=4.859u b=0
 
 * delay lines, 1200 ohm in three segments
 * the two-stage ring only oscillates with a second pole in each stage, so each collector reaches the next bases through an rc line
-* their width at fixed resistance sets the free-running frequency, 5.49 GHz at typical with the drawn wiring
-xdip1 i_p dip1 vss rppd w=6.2u l=9.325u b=0
-xdip2 dip1 dip2 vss rppd w=6.2u l=9.325u b=0
-xdip3 dip2 di_p vss rppd w=6.2u l=9.325u b=0
-xdin1 i_n din1 vss rppd w=6.2u l=9.325u b=0
-xdin2 din1 din2 vss rppd w=6.2u l=9.325u b=0
-xdin3 din2 di_n vss rppd w=6.2u l=9.325u b=0
-xdqp1 q_p dqp1 vss rppd w=6.2u l=9.325u b=0
-xdqp2 dqp1 dqp2 vss rppd w=6.2u l=9.325u b=0
-xdqp3 dqp2 dq_p vss rppd w=6.2u l=9.325u b=0
-xdqn1 q_n dqn1 vss rppd w=6.2u l=9.325u b=0
-xdqn2 dqn1 dqn2 vss rppd w=6.2u l=9.325u b=0
-xdqn3 dqn2 dq_n vss rppd w=6.2u l=9.325u b=0
+* their width at fixed resistance sets the free-running frequency: 4.7 um gives 6.35 GHz at typical and 5.32 GHz
+* with the slow models at 85 C on the extracted netlist, so that the ring, pulled up less easily than down, still
+* locks to 11.65 GHz there, while the fast models at -40 C (7.74 GHz) still lock down to 10.3 GHz
+xdip1 i_p dip1 vss rppd w=4.7u l=7.00u b=0
+xdip2 dip1 dip2 vss rppd w=4.7u l=7.00u b=0
+xdip3 dip2 di_p vss rppd w=4.7u l=7.00u b=0
+xdin1 i_n din1 vss rppd w=4.7u l=7.00u b=0
+xdin2 din1 din2 vss rppd w=4.7u l=7.00u b=0
+xdin3 din2 di_n vss rppd w=4.7u l=7.00u b=0
+xdqp1 q_p dqp1 vss rppd w=4.7u l=7.00u b=0
+xdqp2 dqp1 dqp2 vss rppd w=4.7u l=7.00u b=0
+xdqp3 dqp2 dq_p vss rppd w=4.7u l=7.00u b=0
+xdqn1 q_n dqn1 vss rppd w=4.7u l=7.00u b=0
+xdqn2 dqn1 dqn2 vss rppd w=4.7u l=7.00u b=0
+xdqn3 dqn2 dq_n vss rppd w=4.7u l=7.00u b=0
 
 * series collector resistors
 * kept at 60 ohm because the injected current flows through them and widens the tail's Vce swing

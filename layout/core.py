@@ -11,7 +11,7 @@ import gdstk
 RING_NX = 4
 TAIL_HALF_NX = 4
 LOAD = ("16u", "4.86u")
-LINE = ("6.2u", "9.325u")
+LINE = ("4.7u", "7.00u")
 SERIES = ("4u", "0.655u")
 DEGENERATION = ("4u", "0.96u")
 DEGENERATION_SHARED = ("8u", "2.19u")
@@ -292,6 +292,7 @@ def divider(library, kit):
 
     # delay lines, three segments under each transistor with the last one at its base
     line_size = um(LINE[1])
+    line_leg = min(LEG, um(LINE[0]) / 2 - 0.1)  # the route lands inside the line's end contact
     line_top = -3.33 - 1.0 - (line_size + 0.61)
     line_bottom = line_top - 2 * (line_size + GAP)
     feeds = {"xq1": "q_n", "xq2": "q_p", "xq3": "i_p", "xq4": "i_n"}
@@ -300,7 +301,7 @@ def divider(library, kit):
         stack = resistor_column(draw, kit, line, x, line_bottom, 3)
         draw.box("m1", x - 3.7, stack[-1].pin("plus")[1], x + 3.7, devices[name].pin("b")[3])
         end = stack[0].pin("minus")
-        targets[feeds[name]] = (x + LEG if x > 0 else x - LEG, (end[1] + end[3]) / 2)
+        targets[feeds[name]] = (x + line_leg if x > 0 else x - line_leg, (end[1] + end[3]) / 2)
 
     # cross-over routes from each collector to the far end of a line on the other side
     # a track below both ends adds twice its depth, so the routes with the shorter span run deeper and all come out equal
