@@ -41,12 +41,19 @@ extracted: layout
 	signoff extract signoff/sorrel_core.toml -D merged= divider trim_dac
 	$(PYTHON) layout/reduce.py build/extracted build/reduced divider trim_dac
 
-lock-edges:
+# lock edges of the LO path's block testbench with the drawn divider and trim DAC, at typical and at the two
+# crossings that bound the band: the slow models hot, where the ring runs slowest (upper edge), and the fast
+# models cold, where it runs fastest (lower edge); the lock rows hold the band edges at the locked corners
+LOCK_EDGES = tt::both slow:temp=85:high fast:temp=-40:low
+
+lock-edges: extracted
 	mkdir -p build/lock_edges
-	pids=""; for corner in tt slow fast; do for code in 0 63; do \
+	pids=""; for entry in $(LOCK_EDGES); do \
+	  corner=$${entry%%:*}; rest=$${entry#*:}; change=$${rest%%:*}; side=$${rest#*:}; \
+	  name=$$corner$${change:+_$$change}; for code in 0 63; do \
 	  $(PYTHON) -m sorrel.lock_sweep benches/blocks/divider_lock.sp --freerun benches/blocks/divider_freerun.sp \
-	    --corner $$corner --param code=$$code --out build/lock_edges/$${corner}_$$code \
-	    > build/lock_edges/$${corner}_$$code.txt & pids="$$pids $$!"; \
+	    --extracted --corner $$corner $${change:+--set $$change} --side $$side --param code=$$code \
+	    --out build/lock_edges/$${name}_$$code > build/lock_edges/$${name}_$$code.txt & pids="$$pids $$!"; \
 	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -H "=" build/lock_edges/*.txt; exit $$status
 

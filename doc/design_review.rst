@@ -615,3 +615,7 @@ and normalisation of the Hartley figure and the tones' effect on the LO were fou
      - minor
      - Pending list rewritten, note corrected.
      - signoff/pending
+   * - With the slow models at 85 C the extracted ring ran free at 4.72 GHz and did not lock at 11.65 GHz.
+     - blocking
+     - Delay lines narrowed from 6.2 to 4.7 um at the same resistance (5.32 GHz free-running there).
+     - rows ``lock_slow_hot_*`` and ``quadrature_slow_hot_*``; doc/notes/divider_lock_slow_hot.rst

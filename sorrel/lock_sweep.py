@@ -28,14 +28,36 @@ def figures(log):
     return found
 
 
-def simulate(deck, corner, overrides, folder):
-    text = prepare(Path(deck).read_text(), corner, overrides)
+# the drawn cells, as signoff's extraction leaves them with parallel units merged (make extracted)
+DRAWN = {"divider": "build/reduced/divider.spice", "trim_dac": "build/reduced/trim_dac.spice"}
+
+
+def drawn_cells(text):
+    """The deck text with the drawn cells' schematic includes pointed at their extracted netlists. A deck that
+    includes none of them, or an extraction that is missing, is an error rather than a schematic run."""
+    changed = text
+    for cell, extracted in DRAWN.items():
+        path = kit.ROOT / extracted
+        changed = changed.replace(f"$ROOT/cells/{cell}.spice", str(path))
+        if str(path) in changed and not path.is_file():
+            raise SystemExit(f"no extraction {extracted}; run make extracted")
+    if changed == text:
+        raise SystemExit("the deck includes none of the drawn cells from $ROOT/cells")
+    return changed
+
+
+def simulate(deck, corner, overrides, folder, extracted=False):
+    text = Path(deck).read_text()
+    if extracted:
+        text = drawn_cells(text)
+    text = prepare(text, corner, overrides)
     return figures(kit.run(text, folder))
 
 
 class Search:
-    def __init__(self, deck, corner, overrides, folder, drift_limit):
+    def __init__(self, deck, corner, overrides, folder, drift_limit, extracted=False):
         self.deck, self.corner, self.overrides = deck, corner, list(overrides)
+        self.extracted = extracted
         self.folder, self.drift_limit = Path(folder), drift_limit
         self.points = []
         self.failures = 0
@@ -44,7 +66,7 @@ class Search:
         """A point that fails or prints no drift_deg counts as unlocked and as a failure of the sweep."""
         folder = self.folder / f"fin_{fin / 1e9:.4f}"
         try:
-            found = simulate(self.deck, self.corner, self.overrides + [("fin", f"{fin:.6g}")], folder)
+            found = simulate(self.deck, self.corner, self.overrides + [("fin", f"{fin:.6g}")], folder, self.extracted)
         except RuntimeError as error:
             print(f"  fin {fin / 1e9:.4f} GHz failed: {error}", flush=True)
             found = {}
@@ -73,7 +95,11 @@ class Search:
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="lock deck that prints drift_deg and takes the parameter fin")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="a locked corner or a crossing")
+    parser.add_argument("--set", action="append", default=[], metavar="VARIABLE=VALUE",
+                        help="change one corner variable (process, res, cap, hbt, temp, vdd, vdd_logic)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="the divider and trim DAC from their extracted netlists in build/reduced")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--freerun", help="free-running deck that prints f_free_ghz")
     parser.add_argument("--f0", type=float, help="free-running frequency in GHz, instead of --freerun")
@@ -84,14 +110,13 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="run folder")
     args = parser.parse_args(argv)
 
-    corners = kit.corners()
-    corner = corners[args.corner]
+    corner = kit.named_corner(args.corner, kit.parse_changes(args.set))
     overrides = [tuple(item.split("=", 1)) for item in args.param]
     folder = Path(args.out)
     if args.f0:
         f0 = args.f0 * 1e9
     elif args.freerun:
-        found = simulate(args.freerun, corner, overrides, folder / "freerun")
+        found = simulate(args.freerun, corner, overrides, folder / "freerun", args.extracted)
         f0 = found["f_free_ghz"] * 1e9
     else:
         parser.error("give --f0 or --freerun")
@@ -99,7 +124,8 @@ def main(argv=None):
     sides = {"low": -1, "high": 1}
     if args.side != "both":
         sides = {args.side: sides[args.side]}
-    searches = {name: Search(args.deck, corner, overrides, folder / name, args.drift) for name in sides}
+    searches = {name: Search(args.deck, corner, overrides, folder / name, args.drift, args.extracted)
+                for name in sides}
     with ThreadPoolExecutor(2) as pool:
         found = {name: pool.submit(searches[name].edge, 2 * f0, 2 * f0 * (1 + sign * args.span), args.steps)
                  for name, sign in sides.items()}

@@ -46,3 +46,27 @@ def test_a_point_without_drift_counts_as_a_failure(monkeypatch):
     search = lock_sweep.Search("deck.sp", None, (), "unused", 2.0)
     assert search.locked(11e9) is False
     assert search.failures == 1
+
+
+def test_drawn_cells_point_at_their_extractions(monkeypatch, tmp_path):
+    monkeypatch.setattr(lock_sweep.kit, "ROOT", tmp_path)
+    (tmp_path / "build/reduced").mkdir(parents=True)
+    for cell in ("divider", "trim_dac"):
+        (tmp_path / f"build/reduced/{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    deck = ".include $ROOT/cells/lo_buffer.spice\n.include $ROOT/cells/divider.spice\n.include $ROOT/cells/trim_dac.spice\n"
+    lines = lock_sweep.drawn_cells(deck).splitlines()
+    assert lines[0] == ".include $ROOT/cells/lo_buffer.spice"
+    assert lines[1] == f".include {tmp_path}/build/reduced/divider.spice"
+    assert lines[2] == f".include {tmp_path}/build/reduced/trim_dac.spice"
+
+
+def test_drawn_cells_without_extraction_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(lock_sweep.kit, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="make extracted"):
+        lock_sweep.drawn_cells(".include $ROOT/cells/divider.spice\n")
+
+
+def test_deck_without_drawn_cells_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(lock_sweep.kit, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="none of the drawn cells"):
+        lock_sweep.drawn_cells(".include $ROOT/cells/lo_buffer.spice\n")

@@ -10,7 +10,8 @@ tt the trim span at the quad bases fell from 6.6 to 3.6 deg on each side (trim b
 
 The delay lines were narrowed to 6.2 um at the same 1200 ohm (segments 9.325 um long), which cuts their
 own capacitance by a third and shortens the routes that reach them. On the extracted netlist the ring
-now runs free at 5.60 GHz at tt.
+then ran free at 5.60 GHz at tt. The lines were later narrowed to 4.7 um, so that the ring locks to 11.65 GHz with the slow
+models at 85 C (design note Divider lock with the slow models hot).
 
 =================================  ===========  ==========  ==========  ==========
 Divider netlist                    Line width   Free run    Span low    Span high

@@ -163,7 +163,7 @@ Other targets:
 |---|---|
 | `make sizing` | gm/ID and fT tables of npn13G2, sg13_lv and sg13_hv from ngspice sweeps, into `build/sizing`, and their plots in `doc/img` |
 | `make probes` | regenerates `benches/vce_probes.inc`, the collector and emitter of every npn13G2, after a cell changes |
-| `make lock-edges` | bisects the input frequency to both lock edges of the LO path's block testbench at typical, slow and fast, codes 0 and 63 (about 20 minutes on 8 cores) |
+| `make lock-edges` | bisects the input frequency to the lock edges of the LO path's block testbench with the extracted divider and trim DAC, codes 0 and 63: both edges at typical, the upper edge with the slow models at 85 C and the lower edge with the fast models at -40 C |
 | `make trim-sweep` | settled phase error at the ring outputs and the quad bases, one run per code at tt and fast, into `doc/records/trim_sweep_*.csv` |
 | `make crossed-corners` | each block's testbench at the four crossings and the three locked corners, into `doc/records/crossed_corners.*` |
 | `make mismatch-record` | 10 fixed mismatch seeds at each corner: raw phase error, trim span, DAC carry steps and detector skew, then the cal bench on the three worst seeds (`python3 records/mismatch.py --no-loop` leaves the cal runs out and says so), into `doc/records/mismatch.*` |
