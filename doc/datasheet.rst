@@ -126,13 +126,13 @@ detector on or flips q_inv, which leaves 15 ns to settle.
 .. figure:: img/cal_tt.png
 
    Calibration at typical with I and Q moved about 4 degrees apart at the pins (cal bench, unbalance +1,
-   extracted divider and trim DAC, run of ``.ci/run`` on commit d420243). Drawn by
+   extracted divider and trim DAC, run of ``.ci/run`` on commit 01282e3). Drawn by
    ``python3 -m sorrel.plots cal`` from that run. The title's figures are the lower of the LO and quad ones.
 
 Performance
 -----------
 
-The figures below are from the run of ``.ci/run`` on a clean clone of commit d420243
+The figures below are from the run of ``.ci/run`` on a clean clone of commit 01282e3
 (``signoff run signoff/sorrel_quad.toml``), with the divider and the trim DAC taken from the extraction of
 their layouts and the other blocks from their schematics, and the two model rows from the Verilog-A model
 fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and fast is ff with
@@ -150,21 +150,21 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - Unit
    * - Image rejection at 5.5 GHz after calibration, lower of LO and quads
      - at least 32
-     - 66.3
-     - 66.5
-     - 64.9
+     - 65.4
+     - 67.4
+     - 53.6
      - dB
    * - Image rejection before calibration, lower of LO and quads
      - reported
-     - 47.9
-     - 45.8
-     - 45.2
+     - 45.6
+     - 44.8
+     - 43.2
      - dB
    * - Image rejection after calibration, I and Q 4 degrees apart, lower of both signs
      - at least 32 (stretch 40)
-     - 44.3
-     - 52.2
-     - 40.2
+     - 47.2
+     - 40.4
+     - 36.3
      - dB
    * - Image rejection before calibration, I and Q 4 degrees apart, higher of both signs
      - at most 32
@@ -186,21 +186,21 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - mW
    * - Detector and comparator current after calibration
      - at most 1
-     - 0.008
+     - 0.007
      - 0.012
-     - 0.032
+     - 0.038
      - uA
    * - Largest Vce, power-up through calibration
      - at most 1.5
      - 1.34
      - 1.30
-     - 1.44
+     - 1.42
      - V
    * - Largest Vce over the band and trim range, with power-down
      - at most 1.5
-     - 1.34
+     - 1.35
      - 1.31
-     - 1.42
+     - 1.40
      - V
    * - Largest Vce, vcc swept slowly up and down, iref from 0 V or from 1.5 V
      - at most 1.5
@@ -210,73 +210,82 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - V
    * - Lock time after the supplies reach 90 %, worst of band and codes
      - at most 50
-     - 16.4
-     - 10.2
-     - 16.8
+     - 18.0
+     - 15.3
+     - 18.0
      - ns
    * - Phase drift over the last 20 ns, worst of band and codes
      - at most 2
-     - 0.224
-     - 0.189
-     - 0.332
+     - 0.241
+     - 0.196
+     - 0.316
      - deg
    * - Lag of Q behind I, over the band and trim range
      - 0 to 180
-     - 83.6 to 96.1
-     - 83.3 to 96.3
-     - 84.3 to 94.9
+     - 84.2 to 95.2
+     - 82.7 to 97.0
+     - 85.8 to 93.5
      - deg
    * - I and Q swing at the quad load, smallest
      - at least 300
-     - 436
-     - 469
-     - 410
+     - 435
+     - 468
+     - 411
      - mVpp
    * - Phase error span below code 32
      - at least 6
-     - 6.09
-     - 5.16
-     - 5.80
+     - 5.86
+     - 6.79
+     - 3.40
      - deg
    * - Phase error span above code 32
      - at least 6
-     - 6.05
-     - 5.27
-     - 5.67
+     - 5.76
+     - 6.91
+     - 3.36
      - deg
    * - Largest step between adjacent codes
      - at most 0.25
-     - 0.436
-     - 0.387
-     - 0.478
+     - 0.538
+     - 0.511
+     - 0.479
      - deg
    * - Spur at 100 MHz offset, 50 mVpp ripple on vcc, worse band edge
      - at most -35
-     - -37.2
-     - -37.7
-     - -37.1
+     - -36.6
+     - -37.0
+     - -36.3
      - dBc
    * - Model against transistors, phase error at codes 0, 32 and 63 (model)
      - at most 0.5
-     - 0.199
+     - 0.040
      - 
      - 
      - deg
    * - Smallest phase step between adjacent codes (model)
      - at least 0
-     - 0.092
+     - 0.068
      - 
      - 
      - deg
 
 Image rejection is taken from the LO fundamentals at the quad bases and through the receiver's quads from
 two small RF tones, and each row takes the lower figure (see Image rejection through the quads). With I and
-Q 4 degrees apart the quads read up to 5.5 dB below the fundamentals after calibration (slow, unbalance -1).
-At tt with unbalance +1 the loop ended 0.34 degrees from quadrature at the fundamentals (46.8 dB) and the
-quads read 44.3 dB. The 40 dB stretch is met at every corner, with 0.2 dB to spare at fast with unbalance +1
-(40.2 dB through the quads, 42.0 dB from the fundamentals). The trim span at slow and fast and the code step at every
-corner miss the specification, and analysis with three recorded attempts shows them out of reach
-(doc/notes/trim_mechanism.rst).
+Q 4 degrees apart the quads read up to 1.7 dB below the fundamentals after calibration (slow, unbalance -1,
+44.8 against 46.6 dB). At tt with unbalance +1 the loop ended 0.08 degrees from quadrature at the
+fundamentals (47.9 dB) and the quads read 47.2 dB. The 40 dB stretch is met at tt and slow, with 0.4 dB to
+spare at slow with unbalance +1 (40.4 dB through the quads), and missed at fast: the trim span there is 3.4
+degrees on each side, less than the 4 degrees by which the unbalanced case moves I and Q apart, so the loop
+ends at code 63 with unbalance -1 (1.22 degrees from quadrature, 36.3 dB from the fundamentals) and at code
+0 with +1 (0.62 degrees, 38.3 dB). The trim span at tt and fast and the code step at every corner miss the
+specification, and analysis with three recorded attempts shows them out of reach
+(doc/notes/trim_mechanism.rst); the span shrinks where the ring runs free far above the 5.5 GHz of the
+bench, as it does at fast since the delay lines were narrowed for lock at the band's upper edge
+(doc/notes/divider_lock_slow_hot.rst).
+
+With the slow models at 85 C (rows lock_slow_hot_low and _high, quadrature_slow_hot_low and _high, vcc 2.375
+and 2.625 V) the phase drift is at most 0.322 degree and Q lags I by 86.5 to 92.9 degrees over the band
+and codes 0, 32 and 63.
 
 Image rejection through the quads
 ---------------------------------
@@ -295,12 +304,15 @@ Supply ripple
 With 50 mVpp of 100 MHz square ripple on vcc (80 ps edges from 10 to 90 %) the ripple bench reads the
 sidebands of I at the LO plus and minus 100 MHz over the last 40 ns of a 103 ns run, four ripple periods
 with whole periods of the LO at both band edges, with a plain window. The worst case, fast at 10.3 GHz,
-reads -37.1 dBc.
+reads -36.3 dBc. With the fast models at -40 C, where the ring runs fastest and the locked ring sits
+furthest below its free-running frequency, the bench read -35.45 dBc at 2.375 V and -35.76 dBc at 2.625 V
+(10.3 GHz, ``signoff sim signoff/sorrel_quad.toml ripple --corner fast --at temp=-40`` on the cells of
+commit d72d307, which has the delay lines of this one).
 
 .. figure:: img/ripple_fast.png
 
    Spectrum of I around the LO at fast and 10.3 GHz input, ripple bench, run of ``.ci/run`` on commit
-   d420243, extracted divider and trim DAC. Drawn by ``python3 -m sorrel.plots ripple``.
+   01282e3, extracted divider and trim DAC. Drawn by ``python3 -m sorrel.plots ripple``.
 
 Trim
 ----
@@ -308,7 +320,7 @@ Trim
 The trim bench steps the code through 0, 1, 31, 32, 62 and 63 at 11 GHz and reads the phase error (lag of Q
 behind I less 90 degrees) over the last 5 ns of each 10 ns step, at the quad bases and at the ring's own
 outputs, with the DAC's currents from a DC sweep of all 64 codes in the same bench, each point starting from
-the one before (doc/notes/trim_dac_dc_sweep.rst). Figures from the run of ``.ci/run`` on commit d420243,
+the one before (doc/notes/trim_dac_dc_sweep.rst). Figures from the run of ``.ci/run`` on commit 01282e3,
 extracted divider and trim DAC.
 
 .. list-table::
@@ -319,55 +331,55 @@ extracted divider and trim DAC.
      - slow (deg)
      - fast (deg)
    * - 0
-     - -6.36 / +2.44
-     - -5.41 / +4.91
-     - -6.10 / +0.13
+     - -6.13 / +0.35
+     - -7.10 / +2.13
+     - -3.71 / -1.55
    * - 1
-     - -5.93 / +2.40
-     - -5.03 / +4.81
-     - -5.63 / +0.20
+     - -5.60 / +0.43
+     - -6.59 / +2.14
+     - -3.23 / -1.38
    * - 31
-     - -0.35 / -0.55
-     - -0.26 / -0.45
-     - -0.41 / -0.59
+     - -0.35 / -0.52
+     - -0.34 / -0.47
+     - -0.35 / -0.51
    * - 32
-     - -0.28 / -0.71
-     - -0.25 / -0.57
-     - -0.31 / -0.69
+     - -0.28 / -0.64
+     - -0.31 / -0.56
+     - -0.31 / -0.57
    * - 62
-     - +5.46 / -3.23
-     - +4.71 / -5.54
-     - +5.05 / -1.15
+     - +5.11 / -1.26
+     - +6.21 / -2.88
+     - +2.74 / +0.46
    * - 63
-     - +5.77 / -3.25
-     - +5.01 / -5.63
-     - +5.36 / -1.09
+     - +5.48 / -1.20
+     - +6.60 / -2.88
+     - +3.05 / +0.58
    * - Mean step, codes 1 to 31, quad bases
-     - 0.186
-     - 0.159
-     - 0.174
+     - 0.175
+     - 0.208
+     - 0.096
    * - Steps 0 to 1 and 62 to 63, quad bases
-     - 0.436 / 0.312
-     - 0.387 / 0.303
-     - 0.478 / 0.314
+     - 0.538 / 0.374
+     - 0.510 / 0.396
+     - 0.479 / 0.305
    * - DAC step at the 31 to 32 carry (LSB)
      - 1.0002
      - 1.0001
      - 1.0001
    * - Largest change within a step's window (settling)
-     - 0.040
-     - 0.105
-     - 0.040
+     - 0.053
+     - 0.145
+     - 0.053
    * - Amplitude imbalance at codes 0 and 63 (dB)
-     - 0.055
-     - 0.034
-     - 0.097
+     - 0.066
+     - 0.037
+     - 0.145
 
 The quads follow the zero crossings of the ring's outputs, whose third harmonic moves them against the
 ring's fundamental, so the quad bases and the ring move in opposite directions (doc/notes/trim_mechanism.rst).
 The phase is steeper against the code at the ends of the range than in its middle, so the steps between
 codes 0 and 1 and between 62 and 63 are the largest, although the DAC's own step at the middle carry is one
-LSB within 0.03 %. On the extracted core the phase within each step's window still moves by 0.04 to 0.10
+LSB within 0.03 %. On the extracted core the phase within each step's window still moves by 0.05 to 0.14
 degrees (0.08 to 0.22 before the DAC's gate lines were drawn beside their bits), because the drawn DAC
 settles more slowly than the schematic (doc/notes/trim_dac_drawn_settling.rst), so these step figures are not
 fully settled; on the schematic the change was 0.01 degrees or less.
@@ -383,7 +395,7 @@ measured curve (doc/notes/model.rst). The model bench fits it in its own run: th
 of code 0 and the six one-hot codes, the LO path's phase at codes 4, 16, 48 and 60, and the compiled model
 judged against the transistors at codes 0, 32 and 63, which the fit does not use.
 
-Figures from the model bench in the CI run of commit d420243 at tt, transistors on the extracted divider and
+Figures from the model bench in the CI run of commit 01282e3 at tt, transistors on the extracted divider and
 trim DAC, model with the parameters fitted in that run.
 
 .. list-table::
@@ -395,32 +407,32 @@ trim DAC, model with the parameters fitted in that run.
      - Transistors, Q/I (dB)
      - Model, Q/I (dB)
    * - 0
-     - -6.116
-     - -6.304
-     - 0.060
-     - 0.054
+     - -5.845
+     - -5.835
+     - 0.070
+     - 0.069
    * - 32
-     - -0.271
-     - -0.224
+     - -0.267
+     - -0.229
      - -0.000
      - -0.001
    * - 63
-     - +5.566
-     - +5.765
-     - -0.059
-     - -0.054
+     - +5.268
+     - +5.308
+     - -0.071
+     - -0.068
 
-The model agrees within 0.199 deg (row model_agree, at most 0.5 deg). The fit's residual at its four codes
-is 0.017 deg rms, its coefficients are -0.269 deg of offset, 7.328 deg of linear and 51.78 deg of cubic term,
+The model agrees within 0.040 deg (row model_agree, at most 0.5 deg). The fit's residual at its four codes
+is 0.012 deg rms, its coefficients are -0.263 deg of offset, 5.448 deg of linear and 56.32 deg of cubic term,
 and the bit currents read 3.134, 6.268, 12.535, 25.070, 50.140 and 100.280 uA against fixed halves of
-152.225 uA. The model's smallest step between adjacent codes is +0.092 deg, at code 31 (row trim_monotonic,
-at least 0). The controller's two searches run on the model with no detector skew or offset end at code 34
-(-0.039 deg). The model's temperature and supply terms are zero, so it holds at the corner of its fit only.
+152.225 uA. The model's smallest step between adjacent codes is +0.068 deg, at code 31 (row trim_monotonic,
+at least 0). The controller's two searches run on the model with no detector skew or offset end at code 35
+(-0.021 deg). The model's temperature and supply terms are zero, so it holds at the corner of its fit only.
 
 .. figure:: img/model_tt.png
 
    Phase error against code: the model at every code and the transistors at the model bench's seven codes
-   (tt), with the trim bench's six codes at slow and fast. CI run of commit d420243, extracted divider and
+   (tt), with the trim bench's six codes at slow and fast. CI run of commit 01282e3, extracted divider and
    trim DAC. Drawn by ``python3 -m sorrel.plots model``.
 
 Mismatch
@@ -431,7 +443,8 @@ walk of the codes, lock and four windows at the fit codes, a pause in which the 
 and the controller's two searches run on it, and one window at the code reached, where the image rejection is
 taken on transistors from the LO fundamentals (doc/notes/mismatch_bench.rst). The detector's and comparator's
 offsets are not simulated and are taken as zero. The row runs as a record and not in CI. From
-``make mismatch-irr-record`` on commit d420243 (doc/records/mismatch_irr.md), extracted divider and trim DAC:
+``make mismatch-irr-record`` on commit d420243 (doc/records/mismatch_irr.md), extracted divider and trim DAC with
+the 6.2 um delay lines of that commit; the record was not run again with the 4.7 um lines:
 
 .. list-table::
    :header-rows: 1
@@ -464,42 +477,45 @@ DAC's carry from 31 to 32 from 0.95 to 1.15 LSB.
 Lock range
 ----------
 
-``make lock-edges`` bisects the input frequency of the LO path's block testbench (lo_buffer, divider and
-trim DAC, with stand-in limiting pairs as the divider's load, 400 mVpp EMF through 2 x 50 ohm) outwards from
-twice the free-running frequency, five steps on each side within a bracket of 45 % of that frequency. A
+The lock rows hold the band edges at codes 0, 32 and 63 at the three locked corners, and the rows
+lock_slow_hot_* and quadrature_slow_hot_* hold them with the slow models at 85 C at both supplies, where the
+ring runs slowest (Performance). The table gives the ring's free-running frequency and the points run
+at the band's edges on the LO path's block testbench (lo_buffer, divider and trim DAC, with stand-in limiting
+pairs as the divider's load, 400 mVpp EMF through 2 x 50 ohm), with the divider and trim DAC from their
+extracted netlists, one point at a time with ``python3 -m sorrel.run`` on the cells of commit d72d307. A
 point counts as locked when the phase of I against half the input drifts by less than 2 degrees over the
-last 20 ns of a 120 ns run. The edges are given as the last locked input frequency, and the true edge
-lies less than one step (1.4 % of the free-running frequency) beyond it. Codes 0 and 63 gave the same
-edges at this resolution. The sweep was run on 2026-12-20 with the cells of commit 2cd3bea, on the
-schematic, and was not run again after the I/Q buffers gained their load capacitors and the trim DAC was
-resized. The lock rows of the performance table, at the band edges, are from the later cells.
+last 20 ns of a 120 ns run. The free-running frequency is at code 32.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Models
      - Free-running output (GHz)
-     - Lowest locked input (GHz)
-     - Highest locked input (GHz)
-     - One-sided range, low / high
-   * - tt
-     - 5.36
-     - 5.89 or lower (bracket end)
-     - 13.88
-     - 45 % or more / 29.5 %
-   * - slow
-     - 4.85
-     - 5.33 or lower (bracket end)
-     - 12.83
-     - 45 % or more / 32.3 %
-   * - fast
-     - 6.01
-     - 7.63
-     - 15.24
-     - 36.6 % / 26.7 %
+     - Points run by hand at and beyond the band's edges
+   * - tt, 27 C
+     - 6.35
+     - none (band edges in the lock rows)
+   * - slow, -40 C (locked corner)
+     - 5.74
+     - none (band edges in the lock rows)
+   * - fast, 85 C (locked corner)
+     - 7.15
+     - none (band edges in the lock rows)
+   * - slow, 85 C
+     - 5.32
+     - 11.65 GHz locked (code 0; code 63 at 2.625 V), 12.0 GHz locked (code 0, 2.375 V)
+   * - fast, -40 C
+     - 7.74
+     - 10.3 GHz locked (code 0, 2.375 V)
 
-The band of 10.3 to 11.65 GHz lies inside every range, with the least margin at slow above the band
-(12.83 GHz against 11.65 GHz).
+The injection pulls the ring down much further than up: with the 6.2 um lines of earlier cells the fast models
+at -40 C still locked at 9.0 GHz, 0.66 of twice the free-running frequency, while the slow models at 85 C
+reached about 1.2 times (doc/notes/divider_lock_slow_hot.rst). The band's upper edge therefore has the least
+margin, with the slow models hot: 12.0 GHz locks there, 3 % above the band. ``make lock-edges`` bisects the
+edges of the same testbench on the extracted netlist (both edges at tt, the upper one with the slow models at
+85 C and the lower one with the fast models at -40 C, codes 0 and 63); its only run on these cells shared the
+machine with a CI run at the lowest priority and reached its one-hour time-out per simulation, so it gave no
+edges.
 
 Headroom
 --------
@@ -583,7 +599,7 @@ report needs a clock for its activities, so the stopped clock is a clock of 1 Hz
      - 168 uW
      - reported
 
-Figures from the flow bench in the CI run of commit d420243.
+Figures from the flow bench in the CI run of commit 01282e3.
 
 Drawn core
 ----------
@@ -593,7 +609,7 @@ mirrored about the I-Q axis, the load resistors as their three modelled segments
 DAC's units in common-centroid order inside rings of dummies, and I and Q routes of equal length
 (doc/notes/core_layout.rst). ``layout/reduce.py`` merges the extraction's parallel units into instances with
 ``m`` and leaves out dummies with every terminal on one net, and every bench of the whole circuit simulates
-that netlist. ``signoff run signoff/sorrel_core.toml`` in the run of ``.ci/run`` on commit d420243 found no DRC errors in
+that netlist. ``signoff run signoff/sorrel_core.toml`` in the run of ``.ci/run`` on commit 01282e3 found no DRC errors in
 either cell, matched both merged extractions against their schematics and layouts in LVS, and caught the
 planted layout fault.
 
@@ -609,9 +625,9 @@ planted layout fault.
      - Unit
    * - Phase drift of I over the last 20 ns, 11 GHz, code 32, extracted netlists (row core_lock)
      - at most 2
-     - 0.023
-     - 0.001
-     - 0.060
+     - 0.045
+     - 0.010
+     - 0.104
      - deg
    * - Area, divider / trim DAC
      - 
@@ -634,9 +650,14 @@ tracks stand a free slot from tracks that switch, and the two tails are kept apa
 Known limitations
 -----------------
 
-- The trim span at slow and fast (5.16 to 5.80 degrees against 6) and the largest code step at every corner
-  (0.387 to 0.478 degrees against 0.25, at the ends of the range) miss the specification. Three recorded
-  attempts and an analysis show both out of reach with this steering (doc/notes/trim_mechanism.rst).
+- The trim span at tt and fast (5.76 to 5.86 degrees at tt, 3.36 to 3.40 at fast, against 6) and the largest
+  code step at every corner (0.479 to 0.538 degrees against 0.25, at the ends of the range) miss the
+  specification. Three recorded attempts and an analysis show both out of reach with this steering
+  (doc/notes/trim_mechanism.rst). The span falls where the ring runs free far above 5.5 GHz, as at fast.
+- At fast, with I and Q 4 degrees apart at the pins, the calibration ends at the end of the trim range and
+  reaches 36.3 dB, which meets the 32 dB row and misses the 40 dB stretch.
+- With the fast models at -40 C the supply-ripple sideband at 10.3 GHz is -35.45 dBc at 2.375 V, 0.55 dB
+  inside the limit.
 - The mismatch row runs as a record and not in CI, and its bench takes the detector's and comparator's
   offsets as zero (doc/notes/mismatch_bench.rst, doc/records/mismatch_irr.md). The detector's I-Q skew is
   -0.49 to +0.55 degrees on 10 samples at typical (block testbench), beyond the 0.3 degree budget on half of

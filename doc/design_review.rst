@@ -61,7 +61,7 @@ names the bench figure or test that now covers the finding. Bench figures are pr
        needed is about three times the band.
      - blocking
      - Injection set for at least 25% one-sided lock range at every corner and trim extreme.
-     - ``make lock-edges`` (26.7 % at fast, the least, in the datasheet), ``lock.drift_deg`` at both band edges
+     - ``lock.drift_deg`` at both band edges, rows ``lock_slow_hot_*`` (slow models at 85 C); ``make lock-edges`` on the extracted netlist (not run to the end on the current cells)
    * - Supply ripple reaches both tail bases through the input buffer's loads and a 72 MHz
        coupling corner, about -29 dBc of sideband.
      - blocking

@@ -101,6 +101,14 @@ time points, ripple 26,164 to 27,163, trim 64,009, cal 59,670 to 60,752 and the 
 The planted faults took about 14 minutes at the end, most of it the model bench run of the fault on the trim
 DAC's switches, which runs alone.
 
+The run of ``.ci/run`` on a clean clone of commit d72d307, which added twelve lock runs with the slow models
+at 85 C (rows lock_slow_hot_*), took 61 minutes with the machine to itself apart from one free-running block
+testbench in its first minutes (446 CPU-minutes of user time in all). Its verdict failed on the planted fault
+of the trim DAC's switches, whose model bench did not converge in its DAC walk and so gave no figure for the
+fault's row; the model bench's DAC walk now uses the trim bench's solver options. The run on commit 01282e3, with
+that change, took 73 minutes and ended SIGNOFF OPEN with all planted faults caught; a lock-edge sweep ran
+beside it at the lowest priority for most of that time.
+
 The mismatch row was left out of CI. Its bench takes 23,600 to 24,300 time points and 6 to 9 CPU-minutes a
 sample (doc/notes/mismatch_bench.rst), about 225 CPU-minutes for its 30 samples, which would take CI to about
 90 minutes. It runs as the record ``make mismatch-irr-record``.

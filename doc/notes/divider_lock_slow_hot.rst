@@ -69,3 +69,14 @@ models at 85 C at both supplies, at 10.3 and 11.65 GHz and codes 0, 32 and 63. R
 ``signoff sim signoff/sorrel_quad.toml lock --corner slow --at temp=85`` on commit d72d307, all 12 runs
 lock: drift at most 0.32 degree, Q lagging I by 86.5 to 92.9 degrees, swing at least 382 mVpp at the quad
 load and Vce at most 1.434 V.
+
+Cost
+----
+
+The trim span depends on how far the ring runs free above the 5.5 GHz of the trim and cal benches. In the run
+of ``.ci/run`` on commit 01282e3 the spans read 5.86/5.76 degrees at tt (6.09/6.05 with 6.2 um lines), 6.79/6.91
+at slow (5.16/5.27) and 3.40/3.36 at fast (5.80/5.67), where the ring now runs free at 7.15 GHz. At fast, with I
+and Q moved 4 degrees apart, the loop therefore ends at the end of the code range: 36.3 dB, which meets
+cal_unbalanced (32 dB) and misses the 40 dB stretch (signoff/pending). The trim span rows, out of reach
+before, now miss at tt and fast and are met at slow. Every other row holds at every corner; the ripple row
+reads -36.3 dBc at fast and 10.3 GHz.

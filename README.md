@@ -30,7 +30,7 @@ code is uniform. The detector and comparator are then powered down.
 ## Results
 
 The figures of `sorrel_quad` below are from `signoff run signoff/sorrel_quad.toml` in a run of `.ci/run` on
-a clean clone of commit d420243 (2026-12-21), with the divider and the trim DAC taken from the extraction of
+a clean clone of commit 01282e3 (2026-12-22), with the divider and the trim DAC taken from the extraction of
 their layouts (`layout/core.py`, parallel units merged by `layout/reduce.py`) and the other blocks from their
 schematics in `cells/`. The model figures are those of the Verilog-A model fitted in the same run. The bench
 is the one that printed the figure, and the worst corner is given with the other two in parentheses where
@@ -38,28 +38,28 @@ they differ.
 
 | Row | Limit | Worst (others) | Where | Bench | Status |
 |---|---|---|---|---|---|
-| cal_tt | ≥ 32 dB | 66.3 dB | tt | cal | met |
-| cal_irr | ≥ 32 dB | 64.9 dB (tt 66.3, slow 66.5) | fast | cal | met |
-| cal_unbalanced | ≥ 32 dB | 40.2 dB (fast -1 42.2, tt 44.3 and 47.8, slow 52.2 and 56.7) | fast, unbalance +1 | cal | met |
+| cal_tt | ≥ 32 dB | 65.4 dB | tt | cal | met |
+| cal_irr | ≥ 32 dB | 53.6 dB (tt 65.4, slow 67.4) | fast | cal | met |
+| cal_unbalanced | ≥ 32 dB | 36.3 dB (fast +1 38.3, slow 40.4 and 44.8, tt 47.2 and 47.2) | fast, unbalance -1 | cal | met |
 | cal_unbalanced_before | ≤ 32 dB | 31.0 dB (tt 30.6, fast 29.9) | slow, unbalance +1 | cal | met |
 | cal_cycles | ≤ 16 cycles | 14 | every corner | cal | met |
-| irr_before | reported | 45.2 dB (tt 47.9, slow 45.8) | fast | cal | stretch, reported |
-| irr_stretch | ≥ 40 dB | 64.9 dB (tt 66.3, slow 66.5) | fast | cal | met (stretch) |
-| irr_stretch_unbalanced | ≥ 40 dB | 40.2 dB (fast -1 42.2, tt 44.3 or more, slow 52.2 or more) | fast, unbalance +1 | cal | met (stretch) |
+| irr_before | reported | 43.2 dB (tt 45.6, slow 44.8) | fast | cal | stretch, reported |
+| irr_stretch | ≥ 40 dB | 53.6 dB (tt 65.4, slow 67.4) | fast | cal | met (stretch) |
+| irr_stretch_unbalanced | ≥ 40 dB | 36.3 dB (fast +1 38.3, slow 40.4 or more, tt 47.2 or more) | fast, unbalance -1 | cal | missed (stretch), pending |
 | power | ≤ 40 mW | 38.7 mW | tt | cal | met |
-| powerdown | ≤ 1 uA | 0.032 uA (tt 0.008, slow 0.012) | fast | cal | met |
-| vce | ≤ 1.5 V | 1.44 V (tt 1.34, slow 1.30) | fast | cal | met |
+| powerdown | ≤ 1 uA | 0.038 uA (tt 0.007, slow 0.012) | fast | cal | met |
+| vce | ≤ 1.5 V | 1.42 V (tt 1.34, slow 1.30) | fast | cal | met |
 | vce_quasi_static | ≤ 1.5 V | 1.28 V (tt 1.05, slow 1.06) | fast | powerup | met |
-| lock | ≤ 2 deg | 0.332 deg (tt 0.224, slow 0.189) | fast, code 0, 11.65 GHz | lock | met |
-| quadrature | 0 to 180 deg | 83.3 to 96.3 deg | slow | lock | met |
-| swing | ≥ 300 mVpp | 410 mVpp (tt 436, slow 469) | fast, code 0, 11.65 GHz | lock | met |
-| startup | ≤ 50 ns | 16.8 ns (tt 16.4, slow 10.2) | fast, code 32, 10.3 GHz | lock | met |
-| vce_band | ≤ 1.5 V | 1.42 V (tt 1.34, slow 1.31) | fast | lock | met |
-| trim_span_low | ≥ 6 deg | 5.16 deg (tt 6.09, fast 5.80) | slow | trim | out of reach, pending |
-| trim_span_high | ≥ 6 deg | 5.27 deg (tt 6.05, fast 5.67) | slow | trim | out of reach, pending |
-| trim_step | ≤ 0.25 deg | 0.478 deg (tt 0.436, slow 0.387) | fast | trim | out of reach, pending |
-| ripple | ≤ -35 dBc | -37.1 dBc (tt -37.2, slow -37.7) | fast, 10.3 GHz | ripple | met |
-| model_agree | ≤ 0.5 deg | 0.199 deg | tt, code 63 | model | met |
+| lock | ≤ 2 deg | 0.316 deg (tt 0.241, slow 0.196) | fast, code 0, 11.65 GHz | lock | met |
+| quadrature | 0 to 180 deg | 82.7 to 97.0 deg | slow | lock | met |
+| swing | ≥ 300 mVpp | 411 mVpp (tt 436, slow 468) | fast, code 63, 11.65 GHz | lock | met |
+| startup | ≤ 50 ns | 18.0 ns (tt 18.0, slow 15.3) | fast and tt, code 32, 10.3 GHz | lock | met |
+| vce_band | ≤ 1.5 V | 1.40 V (tt 1.35, slow 1.31) | fast | lock | met |
+| trim_span_low | ≥ 6 deg | 3.40 deg (tt 5.86, slow 6.79) | fast | trim | out of reach, pending |
+| trim_span_high | ≥ 6 deg | 3.36 deg (tt 5.76, slow 6.91) | fast | trim | out of reach, pending |
+| trim_step | ≤ 0.25 deg | 0.538 deg (slow 0.511, fast 0.479) | tt | trim | out of reach, pending |
+| ripple | ≤ -35 dBc | -36.3 dBc (tt -36.6, slow -37.0) | fast, 10.3 GHz | ripple | met |
+| model_agree | ≤ 0.5 deg | 0.040 deg | tt, code 63 | model | met |
 | mismatch_irr | ≥ 32 dB | not run in CI | | mismatch | pending, see below |
 | logic_bench | 0 failures | 0 | RTL | logic | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | reset | met |
@@ -71,34 +71,40 @@ The project's own rows beside them:
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| trim_monotonic | ≥ 0 deg | 0.092 deg, at code 31 | tt, model | model | met |
+| trim_monotonic | ≥ 0 deg | 0.068 deg, at code 31 | tt, model | model | met |
 | controller_power | ≤ 0.1 mW | 0.035 uW (168 uW with the clock running) | typical Liberty corner | flow | met, see below |
+| lock_slow_hot_low | ≤ 2 deg | 0.241 deg | slow models at 85 C, 2.375 V, code 0, 11.65 GHz | lock | met |
+| lock_slow_hot_high | ≤ 2 deg | 0.322 deg | slow models at 85 C, 2.625 V, code 0, 10.3 GHz | lock | met |
+| quadrature_slow_hot_low | 0 to 180 deg | 87.1 to 92.3 deg | slow models at 85 C, 2.375 V | lock | met |
+| quadrature_slow_hot_high | 0 to 180 deg | 86.5 to 92.9 deg | slow models at 85 C, 2.625 V | lock | met |
 
 The cal bench takes image rejection both from the LO fundamentals at the quad bases and through the
 receiver's quads, from two small RF tones (doc/notes/irr_through_quads.rst), and the rows take the lower
-figure. With I and Q moved apart the quads read up to 5.5 dB below the fundamentals after calibration (slow,
-unbalance -1) and 1.9 dB below in the worst case (fast, unbalance +1, 40.2 against 42.0 dB), so the 40 dB
-stretch is met with 0.2 dB to spare there.
+figure. With I and Q moved apart the quads read up to 1.7 dB below the fundamentals after calibration (slow,
+unbalance -1). At fast the trim span is 3.4 deg on each side, less than the 4 deg by which the unbalanced
+case moves I and Q apart, so the loop ends at the end of the code range there: 36.3 dB, which meets the
+32 dB row and misses the 40 dB stretch (signoff/pending, irr_stretch_unbalanced_fast). The span fell at
+fast when the divider's delay lines were narrowed from 6.2 to 4.7 um so that the ring locks to 11.65 GHz
+with the slow models at 85 C (rows lock_slow_hot_* and quadrature_slow_hot_*; doc/notes/divider_lock_slow_hot.rst).
 
-The verdict of that run was SIGNOFF PASS for sorrel_core and SIGNOFF FAIL for sorrel_quad, on one row:
-controller_power, whose figure of 3.5e-05 mW signoff took for a figure printed in the wrong unit. The
-flow bench now names that figure in `as_printed`, and `signoff sim signoff/sorrel_quad.toml flow` on the next
-commit judged the row met; the full run was not repeated. Every other failure of that run is on the
-pending list: the three trim rows, which carry the locked record of three attempts that shows them out of
-reach, and mismatch_irr. The planted circuit faults `tests/faults/iq_buffer_reference_resistor.patch`
-(row vce_quasi_static, 1.82 V at fast) and `tests/faults/dac_msb_switch_narrow.patch` (row trim_monotonic,
--0.068 deg, through the model's bit currents) are caught.
+The verdict of that run was SIGNOFF PASS for sorrel_core and SIGNOFF OPEN for sorrel_quad: every row that
+failed is on the pending list (the three trim rows, which carry the locked record of three attempts that
+shows them out of reach, and mismatch_irr). The planted circuit faults
+`tests/faults/iq_buffer_reference_resistor.patch` (row vce_quasi_static, 1.82 V at fast),
+`tests/faults/dac_msb_switch_narrow.patch` (row trim_monotonic, -0.054 deg, through the model's bit currents)
+and the controller fault `tests/faults/second_pass_not_inverted.patch` (row logic_bench) are caught.
 
 The mismatch row runs as a record and not in CI, because its 30 samples take about 225 CPU-minutes and
 would take CI to about 90 minutes (`make mismatch-irr-record`, doc/records/mismatch_irr.md). Its bench
 simulates each sample's own DAC currents, phase curve and fit, runs the controller's searches on the
 sample's model and then the transistors at the code reached, but takes the detector's and comparator's
-offsets as zero. In its run on commit d420243 the 26 samples that ran to the end met 32 dB (lowest 37.8 dB,
+offsets as zero. In its run on commit d420243, with the 6.2 um delay lines of that commit and not run again
+since, the 26 samples that ran to the end met 32 dB (lowest 37.8 dB,
 slow), and 4 sessions stopped with a time step too small, which fails the row.
 
 | Row of `sorrel_core` | Limit | Worst (others) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| core_lock | ≤ 2 deg | 0.060 deg (tt 0.023, slow 0.001) | fast | extracted divider and trim DAC | met |
+| core_lock | ≤ 2 deg | 0.104 deg (tt 0.045, slow 0.010) | fast | extracted divider and trim DAC | met |
 
 DRC of both cells has no errors, both merged extractions match their schematics and layouts in LVS, and the
 planted layout fault `tests/faults/dac_unit_wrong_tail.patch` is caught (same CI run).
@@ -133,23 +139,22 @@ The tests and the whole sign-off, as CI runs them:
 `make check` builds everything, runs the measurement tests with pytest, and then `signoff run` on every
 configuration in `signoff/`. `.ci/run` checks that the tools are present and runs `make check`.
 
-`.ci/run` took 87 minutes on 8 cores on a clean clone of commit d420243, against the 75 minutes that the
-project keeps to. For about half of that time the machine also ran the mismatch record, eight runs at a
-lower priority, so the figure is high by an amount that was not measured (signoff/pending, ci_time;
-doc/notes/ci_time.rst). Almost all of it is `signoff run`, and the planted faults add about 14 minutes at its
-end, most of it one model bench run. The benches, with the time points of every run from its log and the
-CPU time of the runs sampled from /proc while that CI ran (the sampling started after the first lock, cal
-and trim runs had ended):
+`.ci/run` took 73 minutes on 8 cores on a clean clone of commit 01282e3, against the 75 minutes that the
+project keeps to; the run of commit d72d307 before it, with the same benches, took 61 minutes. For most of
+the later run a lock-edge sweep also ran at the lowest priority, so its 73 minutes are high by an amount that
+was not measured. Almost all of it is `signoff run`, and the planted faults add 3 to 9 minutes at its end,
+most of it one model bench run. The benches, with the time points of every run from its waves and the CPU
+time of every run sampled from /proc while that CI ran:
 
 | Bench | Runs | Time points a run | Simulated | CPU-minutes a run |
 |---|---|---|---|---|
-| lock | 18 (3 corners, 2 band edges, codes 0, 32 and 63) | 21,960 to 23,646 | 120 ns, steps of at most 6 ps | 6.8 to 8.9 (8 runs sampled) |
-| ripple | 6 (3 corners, 2 band edges) | 26,164 to 27,163 | 103 ns, 4 ps | 7.6 to 10.0 |
-| trim | 3 | 64,009 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 17.6 to 19.8 |
-| cal | 9 (3 corners, unbalance 0, +1 and -1) | 59,670 to 60,752 | 237 ns, 4 ps, reltol 1e-3, with the controller in Icarus | 18.2 to 25.0 (7 runs sampled) |
-| model | 1 (tt) | 40,138 in the LO path | DAC walk, 154 ns of the LO path at 4 ps, the model at 64 codes | 13.3 |
-| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 4,751 to 5,251 | DC sweep of vcc up and down | 1.0 to 1.3 |
-| core (sorrel_core) | 3 | 20,028 | 100 ns, 5 ps, on the extracted divider and trim DAC | not sampled |
+| lock | 30 (3 corners, 2 band edges, codes 0, 32 and 63; 12 more with the slow models at 85 C at both supplies) | 21,199 to 23,605 | 120 ns, steps of at most 6 ps | 4.9 to 9.0 |
+| ripple | 6 (3 corners, 2 band edges) | 26,007 to 27,122 | 103 ns, 4 ps | 5.7 to 8.9 |
+| trim | 3 | 64,009 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 14.0 to 15.7 |
+| cal | 9 (3 corners, unbalance 0, +1 and -1) | 59,398 to 60,403 | 237 ns, 4 ps, reltol 1e-3, with the controller in Icarus | 13.5 to 21.5 |
+| model | 1 (tt) | 40,074 in the LO path | DAC walk, 154 ns of the LO path at 4 ps, the model at 64 codes | 11.8 |
+| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 4,751 to 5,251 | DC sweep of vcc up and down | 0.7 to 1.0 |
+| core (sorrel_core) | 3 | not read (no waves kept) | 100 ns, 5 ps, on the extracted divider and trim DAC | 1.6 to 2.1 |
 | logic, reset | 1 each | | Icarus | |
 | flow | 1 | | OpenROAD | |
 
