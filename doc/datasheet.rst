@@ -503,19 +503,23 @@ last 20 ns of a 120 ns run. The free-running frequency is at code 32.
      - none (band edges in the lock rows)
    * - slow, 85 C
      - 5.32
-     - 11.65 GHz locked (code 0; code 63 at 2.625 V), 12.0 GHz locked (code 0, 2.375 V)
+     - 11.65 GHz locked (code 0; code 63 at 2.625 V); code 0 at 2.375 V: 11.84 and 12.0 GHz locked,
+       12.44, 13.03 and 15.43 GHz not locked
    * - fast, -40 C
      - 7.74
-     - 10.3 GHz locked (code 0, 2.375 V)
+     - 10.3 GHz locked (code 0, 2.375 V); code 0 at 2.625 V: 8.51 GHz locked, the sweep's lower bracket end
 
 The injection pulls the ring down much further than up: with the 6.2 um lines of earlier cells the fast models
 at -40 C still locked at 9.0 GHz, 0.66 of twice the free-running frequency, while the slow models at 85 C
 reached about 1.2 times (doc/notes/divider_lock_slow_hot.rst). The band's upper edge therefore has the least
-margin, with the slow models hot: 12.0 GHz locks there, 3 % above the band. ``make lock-edges`` bisects the
-edges of the same testbench on the extracted netlist (both edges at tt, the upper one with the slow models at
-85 C and the lower one with the fast models at -40 C, codes 0 and 63); its only run on these cells shared the
-machine with a CI run at the lowest priority and reached its one-hour time-out per simulation, so it gave no
-edges.
+margin, with the slow models hot: the upper edge lies between 12.0 and 12.44 GHz there, 3 to 7 % above the
+band, while with the fast models cold the lower edge lies at 8.51 GHz or below, 17 % or more below the band.
+``make lock-edges`` bisects the edges of the same testbench on the extracted netlist (both edges at tt, the
+upper one with the slow models at 85 C and the lower one with the fast models at -40 C, codes 0 and 63). It
+did not run to the end on these cells: its first run shared the machine with a CI run at the lowest priority
+and reached its one-hour time-out per simulation, and the points at 8.51 to 15.43 GHz above come from
+``python3 -m sorrel.lock_sweep ... --extracted`` at code 0 on each crossing alone, stopped after three steps of
+the upper search for lack of time.
 
 Headroom
 --------
