@@ -28,7 +28,7 @@ bcode4 code4 0 v = {vdd_logic}*0.5*(tanh((v(walk) - 4.5)/0.05) - tanh((v(walk) -
 bcode5 code5 0 v = {vdd_logic}*0.5*(tanh((v(walk) - 5.5)/0.05) - tanh((v(walk) - 6.5)/0.05))
 
 * the solver's shunt and gmin steps as in the trim bench's dc sweep: without them the walk of a DAC with a
-* narrowed switch stopped at code 8 with a time step too small; on the drawn DAC they move no current by more
+* narrowed switch stopped between codes 4 and 8 with a time step too small; on the drawn DAC they move no current by more
 * than 1e-4 of itself
 .option rshunt=1e10 gminfactor=3
 
