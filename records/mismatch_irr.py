@@ -17,6 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sorrel import figures  # noqa: E402
+from sorrel.mismatch import range_margin  # noqa: E402
 from sorrel.plots import PRINTED, read_printed  # noqa: E402
 from sorrel.post import PostError  # noqa: E402
 
@@ -27,7 +28,7 @@ FIGURES = ("irr_db", "code_reached", "raw_error_deg", "span_low_deg", "span_high
            "carry_31_32_lsb", "carry_47_48_lsb", "carry_15_16_deg", "carry_31_32_deg", "carry_47_48_deg",
            "detector_skew_deg", "detector_offset_deg", "detector_simulated", "model_error_reached_deg",
            "transistor_error_reached_deg", "q_over_i_reached_db", "fit_rms_deg", "time_points", "cpu_min")
-COLUMNS = ("corner", "sample", *FIGURES, "status", "cause")
+COLUMNS = ("corner", "sample", *FIGURES, "range_margin_deg", "status", "cause")
 
 
 class RecordError(Exception):
@@ -92,10 +93,11 @@ def read_run(out, samples):
             figures_found = read_sample(found[(corner, number)])
             row = {"corner": corner, "sample": number}
             if "stopped" in figures_found:
-                row.update({name: math.nan for name in FIGURES})
+                row.update({name: math.nan for name in FIGURES}, range_margin_deg=math.nan)
                 row.update(status="stopped", cause=figures_found["stopped"])
             else:
                 row.update(figures_found)
+                row["range_margin_deg"] = range_margin(row["raw_error_deg"], row["span_low_deg"], row["span_high_deg"])
                 row["cause"] = cause(row)
                 row["status"] = "met" if not row["cause"] else "missed"
             rows.append(row)
@@ -109,21 +111,24 @@ def summary(rows, command, source):
              f"phase model, from `{command}` ({source}). The divider and the trim DAC are simulated from their",
              "merged extraction and the other blocks from their schematics. The detector's skew and offset and the",
              "comparator's offset are not simulated and are taken as 0 deg in the calibration.", "",
-             "| Corner | Samples | Met | Lowest (dB) | Median (dB) | Raw error at code 32 (deg) | Codes reached |",
-             "|---|---|---|---|---|---|---|"]
+             "| Corner | Samples | Met | Lowest (dB) | Median (dB) | Raw error at code 32 (deg) | Lowest range margin (deg) | Codes reached |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         chosen = [row for row in rows if row["corner"] == corner]
         ran = [row for row in chosen if row["status"] != "stopped"]
         if not ran:
-            lines.append(f"| {corner} | {len(chosen)} | 0 | none | none | none | none |")
+            lines.append(f"| {corner} | {len(chosen)} | 0 | none | none | none | none | none |")
             continue
         values = sorted(row["irr_db"] for row in ran)
         raw = [row["raw_error_deg"] for row in ran]
         codes = sorted(int(row["code_reached"]) for row in ran)
         median = (values[(len(values) - 1) // 2] + values[len(values) // 2]) / 2
         lines.append(f"| {corner} | {len(chosen)} | {sum(row['status'] == 'met' for row in chosen)} | {values[0]:.2f} | "
-                     f"{median:.2f} | {min(raw):+.2f} to {max(raw):+.2f} | {codes[0]} to {codes[-1]} |")
-    lines += ["", "Lowest and median are over the samples whose session ran to the end; a stopped sample fails the row."]
+                     f"{median:.2f} | {min(raw):+.2f} to {max(raw):+.2f} | {min(row['range_margin_deg'] for row in ran):+.2f} | "
+                     f"{codes[0]} to {codes[-1]} |")
+    lines += ["", "Lowest and median are over the samples whose session ran to the end; a stopped sample fails the row.",
+              "The range margin is how far the sample's trim range, from its own model at codes 0 and 63, reaches past",
+              "quadrature at its nearer end."]
     misses = [row for row in rows if row["status"] == "missed"]
     stops = [row for row in rows if row["status"] == "stopped"]
     if misses or not stops:

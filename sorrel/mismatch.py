@@ -169,11 +169,17 @@ def carry_lsb(currents, code):
     return (currents.fraction(code) - currents.fraction(code - 1)) / mean_step
 
 
+def range_margin(raw_error, span_low, span_high):
+    """How far the trim range reaches past quadrature at its nearer end, for phase error rising with code."""
+    return min(span_low - raw_error, span_high + raw_error)
+
+
 def curve_figures(currents, phase):
     error_at = model.model_error(currents, phase)
     found = {"raw_error_deg": error_at(32),
              "span_low_deg": error_at(32) - error_at(0),
              "span_high_deg": error_at(63) - error_at(32)}
+    found["range_margin_deg"] = range_margin(found["raw_error_deg"], found["span_low_deg"], found["span_high_deg"])
     for code in CARRIES:
         found[f"carry_{code - 1}_{code}_lsb"] = carry_lsb(currents, code)
         found[f"carry_{code - 1}_{code}_deg"] = error_at(code) - error_at(code - 1)

@@ -161,6 +161,25 @@ def test_spans_and_raw_error_of_a_known_curve():
     assert falling["span_low_deg"] == pytest.approx(-found["span_low_deg"])
 
 
+def test_range_margin_is_taken_at_the_nearer_end_in_either_order():
+    # x runs from -31.5/181.5 at code 0 to +31.5/181.5 at code 63, so the curve moves 1.7355 deg each way
+    reach = 10.0 * 31.5 / 181.5
+    late = mismatch.curve_figures(BINARY, model.Curve(-0.3, 10.0, 0.0))
+    assert late["range_margin_deg"] == pytest.approx(reach - 0.3)
+    early = mismatch.curve_figures(BINARY, model.Curve(0.3, 10.0, 0.0))
+    assert early["range_margin_deg"] == pytest.approx(reach - 0.3)
+    assert mismatch.range_margin(1.0, 4.0, 6.0) == pytest.approx(3.0)
+    assert mismatch.range_margin(-1.0, 6.0, 4.0) == pytest.approx(3.0)
+
+
+def test_an_error_beyond_the_range_or_a_falling_curve_gives_a_negative_margin():
+    outside = mismatch.curve_figures(BINARY, model.Curve(-2.0, 10.0, 0.0))
+    assert outside["range_margin_deg"] == pytest.approx(10.0 * 31.5 / 181.5 - 2.0)
+    assert outside["range_margin_deg"] < 0
+    falling = mismatch.curve_figures(BINARY, model.Curve(0.0, -10.0, 0.0))
+    assert falling["range_margin_deg"] == pytest.approx(-10.0 * 31.5 / 181.5)
+
+
 def lo_data(steps, stop, code_of=None, step=2e-12):
     """Quad-base waveforms whose Q lags I by 90 + the error of each (start, stop, error) step, and code pins."""
     time = numpy.linspace(0, stop, round(stop / step) + 1)

@@ -85,3 +85,16 @@ def test_a_log_with_neither_figures_nor_an_error_fails(tmp_path):
     log.write_text("mismatch: detector skew and offset not simulated\n")
     with pytest.raises(record.RecordError, match="no figures"):
         record.read_run(tmp_path, 2)
+
+
+def test_the_lowest_range_margin_is_found_in_either_order(tmp_path):
+    # raw error -2 deg with 1.5 deg above code 32 leaves the range 0.5 deg short of quadrature
+    short = sample(raw_error_deg=-2.0, span_low_deg=4.0, span_high_deg=1.5)
+    wide = sample(raw_error_deg=1.0, span_low_deg=4.0, span_high_deg=6.0)
+    for number, (first, second) in enumerate(((short, wide), (wide, short))):
+        write_run(tmp_path / str(number), {("slow", 1): first, ("slow", 2): second})
+        rows = record.read_run(tmp_path / str(number), 2)
+        margins = {row["sample"]: row["range_margin_deg"] for row in rows if row["corner"] == "slow"}
+        assert margins[1 if first is short else 2] == pytest.approx(-0.5)
+        assert margins[2 if first is short else 1] == pytest.approx(3.0)
+        assert "| slow | 2 | 2 | 36.00 | 36.00 | -2.00 to +1.00 | -0.50 |" in record.summary(rows, "signoff sim x", "test")

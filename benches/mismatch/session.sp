@@ -20,7 +20,8 @@ xdet_en det_en 0 drive 0 sg13g2_buf_1
 xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
-.option method=trap
+* shunt and gmin steps as in the trim bench's dc sweep, against walks that stopped with a time step too small
+.option method=trap rshunt=1e10 gminfactor=3
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .save vsense_a#branch vsense_b#branch
 
