@@ -1,6 +1,8 @@
 PYTHON ?= python3
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the mismatch row's sessions run on two cores beside the other configurations, whose long runs leave cores idle
+MISMATCH_CONFIG := signoff/sorrel_mismatch.toml
+CONFIGS := $(filter-out %.limits.toml $(MISMATCH_CONFIG),$(wildcard signoff/*.toml))
 
 .PHONY: all deps main model layout extracted sizing rtl probes lock-edges trim-sweep logic-bench reset-test test signoff check clean
 
@@ -99,7 +101,9 @@ probes:
 	$(PYTHON) -m sorrel.netlist benches/lock.sp > benches/vce_probes.inc
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@signoff run -j 2 $(MISMATCH_CONFIG) > build/sorrel_mismatch.log 2>&1 & mismatch=$$!; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$mismatch || status=1; cat build/sorrel_mismatch.log; exit $$status
 
 check: all test signoff
 

@@ -56,6 +56,9 @@ code_reached                   rounded mean of the two searches (cal_first, cal_
 raw_error_deg                  phase error at code 32, from the sample's model
 span_low_deg, span_high_deg    phase error at code 32 less that at code 0, and at 63 less that at 32,
                                from the sample's model
+range_margin_deg               how far the trim range reaches past quadrature at its nearer end, the
+                               lesser of minus the error at code 0 and the error at code 63, from the
+                               sample's model (row mismatch_range_fast of signoff/sorrel_mismatch.toml)
 carry_15_16_lsb and others     change of the steered fraction at the carries 15 to 16, 31 to 32 and 47
                                to 48, in mean steps, from the bit currents
 carry_15_16_deg and others     phase step of the sample's model at the same carries
@@ -151,15 +154,12 @@ A step limit of 5 ps was tried on tt sample 10001 in the second schedule, with o
 the session from 24,530 to 20,840 time points, but moved the fit points by 0.03 to 0.09 deg and the phase at
 the code reached by 0.18 deg, and the calibration reached code 22 instead of 23. The bench keeps 4 ps.
 
-Stopped walks
--------------
+Stopped sessions
+----------------
 
-In the record run of commit d420243 (10 samples a corner) the DAC walk of three samples stopped with a time
-step too small, at tt sample 5 in the receiver model's npn13G2 between codes 8 and 16, and at slow sample 3
-and fast sample 5 (doc/records/mismatch_irr.md). A fourth, fast sample 1, stopped at 93 ns, the end of its
-transient, in the input buffer's npn13G2. The bench failed those samples as it must. The walk is a DC sweep
-of the whole circuit, which meets the convergence trouble that the trim bench's sweep of the codes met
-(doc/notes/trim_dac_dc_sweep.rst). That bench converged at every code and on ten mismatch samples with
-rshunt=1e10 and gmin stepped by a factor of 3, and the same options in the session deck are the fix to try
-next. They were not tried here.
-
+In the record run of commit d420243 the DAC walk of three samples stopped with a time step too small. The walk
+is a DC sweep of the whole circuit, which meets the convergence trouble that the trim bench's sweep of the codes
+met (doc/notes/trim_dac_dc_sweep.rst), and the session deck now has that bench's rshunt=1e10 and gmin stepped
+by a factor of 3. In the record run of commit 55fbeee no walk stopped. Three sessions stopped in the transient
+with a time step too small, two at its operating point (tt sample 9, slow sample 4) and one at 93 ns, the end
+of the transient, in the divider's npn13G2 (tt sample 10). The bench fails those samples as it must.
