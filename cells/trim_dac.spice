@@ -13,8 +13,8 @@ xmn3 vf ib sn3 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10
 xrn3 sn3 vss vss rppd w=1u l=7.42u b=0
 
 * bit reference and cascode bias
-xmp0 r0 vp vcc vcc sg13_hv_pmos w=64u l=3u ng=32 as=18.56p ad=18.56p ps=146.6u pd=146.6u ; 32 bit units, 100 uA, which settles the 2 pF of gate on vp with a 6 ns time constant
-xmp0c vp vc r0 vcc sg13_hv_pmos w=48u l=0.45u ng=32 as=13.92p ad=13.92p ps=114.6u pd=114.6u ; same Vds as the units
+xmp0 r0 vp vcc vcc sg13_hv_pmos w=52u l=3u ng=26 as=15.08p ad=15.08p ps=119.1u pd=119.1u ; 26 bit units, 100 uA, which settles the 2 pF of gate on vp with a 6 ns time constant
+xmp0c vp vc r0 vcc sg13_hv_pmos w=39u l=0.45u ng=26 as=11.31p ad=11.31p ps=93.08u pd=93.08u ; same Vds as the units
 xmpc vc vc vcc vcc sg13_hv_pmos w=12u l=3u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u ; 2.7 times the unit density, leaves 0.47 V across each bit source and 0.3 V across its cascode at slow
 
 * start-up kicks on vp and vc
@@ -34,24 +34,26 @@ xmkci vc_kick vc_sense vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p 
 xmkcn vc_kick vc_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmkcd vc vc_kick vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; about 180 uA with its gate at vcc
 
-* fixed halves, 48 units each, on a gate and reference of their own
+* fixed halves, 40 units each, on a gate and reference of their own
+* the bits carry about half of the tails' sum, so codes 0 and 63 steer 49 % of each tail; at 40 % the phase per
+* code at fast left a mismatched sample's untrimmed error outside the range
 * their mismatch is an offset that calibration removes, so they keep short units, and their gate area stays off vp
 * a set bit sends its current to itail_a, the I stage's tail, which raises the lag of Q behind I
 xmf0 rf vf vcc vcc sg13_hv_pmos w=24u l=0.5u ng=16 as=6.96p ad=6.96p ps=57.28u pd=57.28u ; 16 fixed units, 50 uA
 xmf0c vf vc rf vcc sg13_hv_pmos w=24u l=0.45u ng=16 as=6.96p ad=6.96p ps=57.28u pd=57.28u
-xmfa fa vf vcc vcc sg13_hv_pmos w=72u l=0.5u ng=48 as=20.88p ad=20.88p ps=171.8u pd=171.8u ; 150 uA
-xmfca itail_a vc fa vcc sg13_hv_pmos w=72u l=0.45u ng=48 as=20.88p ad=20.88p ps=171.8u pd=171.8u ; cascode, unit width at minimum length
-xmfb fb vf vcc vcc sg13_hv_pmos w=72u l=0.5u ng=48 as=20.88p ad=20.88p ps=171.8u pd=171.8u ; 150 uA
-xmfcb itail_b vc fb vcc sg13_hv_pmos w=72u l=0.45u ng=48 as=20.88p ad=20.88p ps=171.8u pd=171.8u ; as xmfca
+xmfa fa vf vcc vcc sg13_hv_pmos w=60u l=0.5u ng=40 as=17.4p ad=17.4p ps=143.2u pd=143.2u ; 125 uA
+xmfca itail_a vc fa vcc sg13_hv_pmos w=60u l=0.45u ng=40 as=17.4p ad=17.4p ps=143.2u pd=143.2u ; cascode, unit width at minimum length
+xmfb fb vf vcc vcc sg13_hv_pmos w=60u l=0.5u ng=40 as=17.4p ad=17.4p ps=143.2u pd=143.2u ; 125 uA
+xmfcb itail_b vc fb vcc sg13_hv_pmos w=60u l=0.45u ng=40 as=17.4p ad=17.4p ps=143.2u pd=143.2u ; as xmfca
 
-* bit units, 2 um by 3 um at gm/ID 3.1 (fast) to 3.8 (slow), each bit one instance of ng units
+* bit units, 2 um by 3 um at gm/ID 2.7 (fast) to 3.4 (slow), each bit one instance of ng units
 * The kit draws delvto (4.5 mV um) and factuo (0.4 % um) once for each instance over its whole area, which gives
-* 0.72 % a unit at slow and 0.058 LSB (sigma) on the 31 to 32 carry of 63 units. It draws dl (3 nm) once for
+* 0.65 % a unit at slow and 0.052 LSB (sigma) on the 31 to 32 carry of 63 units. It draws dl (3 nm) once for
 * each instance with no area scaling, which moves a whole bit by 0.11 % at l=3u and that carry by 0.039 LSB.
-* Together they give 0.07 LSB, or 0.21 LSB at 3 sigma, and 0.14 LSB on the 15 to 16 and 47 to 48 carries.
+* Together they give 0.065 LSB, or 0.19 LSB at 3 sigma, and 0.12 LSB on the 15 to 16 and 47 to 48 carries.
 
 * bit 0
-xms0 s0 vp vcc vcc sg13_hv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit, 3.125 uA at 1.6 uA/um
+xms0 s0 vp vcc vcc sg13_hv_pmos w=2u l=3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; unit, 3.85 uA at 1.9 uA/um
 xmc0 c0 vc s0 vcc sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; cascode
 xmsa0 itail_a hb0 c0 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; switch, with its gate at vss it sees 1.7 V of |Vgs| and drops a few mV
 xmsb0 itail_b h0 c0 vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; as xmsa0

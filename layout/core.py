@@ -28,8 +28,8 @@ FIXED_UNIT = ("1.5u", "0.5u")
 SWITCH_LENGTH = "0.45u"
 SWITCH_WIDTHS = ("2u", "2u", "2u", "4u", "8u", "16u")
 BIT_UNITS = (1, 2, 4, 8, 16, 32)
-FIXED_UNITS = 48
-REFERENCE_UNITS = 32
+FIXED_UNITS = 40
+REFERENCE_UNITS = 26
 FIXED_REFERENCE_UNITS = 16
 CASCODE_BIAS = ("2u", "3u")
 CASCODE_BIAS_FINGERS = 6
@@ -486,7 +486,7 @@ def divider(library, kit):
 # trim dac floorplan: the unit arrays on top, the switches, level shifters and reference in rows below them, and one
 # Metal3 riser for each net that leaves its row, in a bank on the right
 # the fixed halves and their reference form the upper array, the bits and theirs the lower one
-FIXED_COLUMNS = 28
+FIXED_COLUMNS = 24
 BIT_COLUMNS = 19
 PITCH = 2.0
 TRACK_PITCH = 0.7

@@ -12,14 +12,14 @@ module sorrel_phase(code0, code1, code2, code3, code4, code5, vcc, vss, phase_er
   parameter real v_smooth = 0.02 from (0:inf);
 
   // DAC currents at the divider's tail mirrors: the fixed halves, and each bit's unit group
-  parameter real i_fixed_a = 152e-6 from [0:inf);
-  parameter real i_fixed_b = 152e-6 from [0:inf);
-  parameter real i_bit0 = 3.13e-6 from [0:inf);
-  parameter real i_bit1 = 6.27e-6 from [0:inf);
-  parameter real i_bit2 = 12.5e-6 from [0:inf);
-  parameter real i_bit3 = 25.1e-6 from [0:inf);
-  parameter real i_bit4 = 50.1e-6 from [0:inf);
-  parameter real i_bit5 = 100.3e-6 from [0:inf);
+  parameter real i_fixed_a = 126.9e-6 from [0:inf);
+  parameter real i_fixed_b = 126.9e-6 from [0:inf);
+  parameter real i_bit0 = 3.85e-6 from [0:inf);
+  parameter real i_bit1 = 7.70e-6 from [0:inf);
+  parameter real i_bit2 = 15.4e-6 from [0:inf);
+  parameter real i_bit3 = 30.8e-6 from [0:inf);
+  parameter real i_bit4 = 61.6e-6 from [0:inf);
+  parameter real i_bit5 = 123.1e-6 from [0:inf);
 
   // temperature (C) and vcc at which the coefficients below hold
   parameter real t_fit = 27;
@@ -29,10 +29,10 @@ module sorrel_phase(code0, code1, code2, code3, code4, code5, vcc, vss, phase_er
   parameter real phase_offset = 0;
   parameter real phase_offset_temp = 0;
   parameter real phase_offset_supply = 0;
-  parameter real phase_linear = 7.4;
+  parameter real phase_linear = 5.9;
   parameter real phase_linear_temp = 0;
   parameter real phase_linear_supply = 0;
-  parameter real phase_cubic = 50;
+  parameter real phase_cubic = 54;
   parameter real phase_cubic_temp = 0;
   parameter real phase_cubic_supply = 0;
 

@@ -35,8 +35,9 @@ WINDOW = 2.5e-9
 REACH_DELAY = 0.5e-9
 REACH_SETTLE = 6.5e-9
 CARRIES = (16, 32, 48)
-# width of a bit's tanh step in the DC walk, as in the model bench
-WALK_WIDTH = 0.05
+# In the DC walk each bit switches between two sweep points, 0.01 past the half step, because a tanh step
+# swept through the level shifters' latch points stopped the walk on some mismatch samples.
+WALK_EDGE = 0.51
 REACH_TABLE = "reach.raw"
 TRANSIENT_STEP = 4e-12
 TIME_POINT_BUDGET = 25000
@@ -90,13 +91,13 @@ def sensed_top(text):
 
 
 def code_sources(rows, reach_at, tau=model.EDGE_TAU):
-    """Code pins through standard cells. Each bit is its tanh step of the DC walk while v(edges) is 0, and
+    """Code pins through standard cells. Each bit is its step of the DC walk while v(edges) is 0, and
     the schedule of tanh edges in time while it is 1; vreachN holds the bit of the code reached, which the
     transient sets while paused, and starts at the last fit code's bit so that its edge moves nothing."""
     lines = ["vwalk walk 0 dc 0", "vedges edges 0 dc 1"]
     last = rows[-1][0]
     for bit in range(model.BITS):
-        walk = (f"0.5*(tanh((v(walk) - {bit + 0.5:g})/{WALK_WIDTH:g}) - tanh((v(walk) - {bit + 1.5:g})/{WALK_WIDTH:g}))")
+        walk = f"(u(v(walk) - {bit + WALK_EDGE:g}) - u(v(walk) - {bit + 1 + WALK_EDGE:g}))"
         terms = model.edge_terms(rows, bit, tau)
         final = last >> bit & 1
         terms.append(f"+(v(reach{bit}) - {final})*0.5*(1 + tanh((time - {reach_at:.6g})/{tau:.6g}))")

@@ -51,7 +51,7 @@ def code_at(expressions, time, reached, edges=1.0, walk=0.0):
         text = text.replace("v(edges)", repr(edges)).replace("v(walk)", repr(walk))
         for other in range(model.BITS):
             text = text.replace(f"v(reach{other})", repr(reached >> other & 1))
-        level = eval(text, {"tanh": math.tanh, "time": time})
+        level = eval(text, {"tanh": math.tanh, "u": lambda x: float(x > 0), "time": time})
         assert level == pytest.approx(round(level), abs=1e-3)
         code |= round(level) << bit
     return code
@@ -79,6 +79,10 @@ def test_code_sources_walk_one_bit_at_a_time_in_dc():
     walked = [code_at(expressions, float(position), edges=0.0, walk=float(position), reached=rows[-1][0])
               for position in range(7)]
     assert walked == [0, 1, 2, 4, 8, 16, 32]
+    # each bit switches whole between two points of the sweep, never through half a logic level
+    between = [code_at(expressions, position, edges=0.0, walk=position, reached=rows[-1][0])
+               for position in (2.5, 2.52, 5.5, 5.52)]
+    assert between == [2, 4, 16, 32]
 
 
 def test_every_source_edge_is_smooth():

@@ -20,8 +20,8 @@ xdet_en det_en 0 drive 0 sg13g2_buf_1
 xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
-* shunt and gmin steps as in the trim bench's dc sweep, against walks that stopped with a time step too small
-.option method=trap rshunt=1e10 gminfactor=3
+* 10 Gohm from every node, as in the trim bench's dc sweep; that bench's gmin factor of 3 stopped more walks here
+.option method=trap rshunt=1e10
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .save vsense_a#branch vsense_b#branch
 
@@ -41,7 +41,8 @@ alter vdrive dc = $&logic_v
 alter vdrive_cal dc = $&logic_v
 alter iiref dc = 100u
 alter vedges dc = 0
-dc vwalk 0 6 @walk_step@
+* from code 32 down to code 0, because the first operating point failed at code 0, the most unbalanced code, on some samples
+dc vwalk 6 0 -@walk_step@
 wrdata dac_walk.txt i(vsense_a) i(vsense_b)
 destroy all
 

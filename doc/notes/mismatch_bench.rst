@@ -19,8 +19,8 @@ cell. The detector and the comparator are held off, as in the model bench. The s
 Step                          What is simulated
 ============================  =======================================================================
 DAC walk                      DC sweep of the whole circuit with the supplies held up, walking the code
-                              from 0 through 1, 2, 4 ... 32 on tanh steps of the swept voltage, as in
-                              the model bench. The bit currents are read from the two tail lines.
+                              down from 32 through 16, 8 ... 1 to 0, each bit switching between two
+                              points of the sweep. The bit currents are read from the two tail lines.
 Power-up and fit codes        transient at 11 GHz from the 40 ns supply ramp, lock at code 4, then codes
                               16, 60 and 48, set 5, 6.5 and 5 ns before their windows. Each window is
                               2.5 ns, and ends 59.5, 67, 76 and 83.5 ns.
@@ -157,9 +157,24 @@ the code reached by 0.18 deg, and the calibration reached code 22 instead of 23.
 Stopped sessions
 ----------------
 
-In the record run of commit d420243 the DAC walk of three samples stopped with a time step too small. The walk
-is a DC sweep of the whole circuit, which meets the convergence trouble that the trim bench's sweep of the codes
-met (doc/notes/trim_dac_dc_sweep.rst), and the session deck now has that bench's rshunt=1e10 and gmin stepped
-by a factor of 3. In the record run of commit 55fbeee no walk stopped. Three sessions stopped in the transient
-with a time step too small, two at its operating point (tt sample 9, slow sample 4) and one at 93 ns, the end
-of the transient, in the divider's npn13G2 (tt sample 10). The bench fails those samples as it must.
+Every stop in the record runs of commits d420243 and 55fbeee was the DAC walk, although ngspice's first error
+line names the transient's operating point: the sweep stopped with a time step too small, each time in an
+npn13G2 of the quads' load model (xquad_i.xq1), either at its first point or where a bit switched. At DC the
+ring holds each quad pair to one side, and the kit's self-heating node stalls the solver in the device that
+carries no current. On the trim DAC that steers 49 % of each tail, three of the first five fast samples
+stopped so. Four changes were run on those five samples, the walk alone:
+
+==========================================================  ===================================
+Walk                                                        Samples 1 to 5 that walked
+==========================================================  ===================================
+0 to 32 on tanh steps, rshunt and gmin factor 3             2 and 4
+0 to 32 on tanh steps, rshunt only                          1, 2 and 4
+32 down to 0 on tanh steps, rshunt only                     1, 3 and 4
+32 down to 0, each bit switching between two points         1, 2, 4 and 5
+the same with self-heating off in the quads' load           all five
+==========================================================  ===================================
+
+Smaller sweep steps, a higher DC iteration limit and more gmin and source steps did not help. The session now
+walks from code 32 down, each bit switching between two points of the sweep, with rshunt only, and the quads'
+load model has self-heating off in every bench (benches/quad_load.spice). The walk reads the same currents at
+the codes as the tanh walk, to the printed digits (fast sample 1).

@@ -1,11 +1,12 @@
 Trim DAC sized for matching
 ===========================
 
-The six bits of the trim DAC are drawn from units of 2 um by 3 um at 3.125 uA, each bit one instance of as many
+The six bits of the trim DAC are drawn from units of 2 um by 3 um at 3.85 uA, each bit one instance of as many
 fingers as it has units, over a cascode of 1.5 um by 0.45 um a unit. The bit units hang on their own gate node vp
-with a reference of 32 of the same units at 100 uA. The two fixed halves keep the short units of 1.5 um by 0.5 um
+with a reference of 26 of the same units at 100 uA. The two fixed halves keep the short units of 1.5 um by 0.5 um
 on a second gate node vf with a reference of their own, because their mismatch is an offset that calibration
-removes. One cascode bias vc serves both. Two start-up kicks pull vp and vc down after power-up and stop before
+removes. The fixed halves carry 125 uA each and the bits 242 uA, so codes 0 and 63 steer 49 % of each tail
+(doc/notes/trim_range_mismatch.rst). One cascode bias vc serves both. Two start-up kicks pull vp and vc down after power-up and stop before
 either has settled. The sizes follow from the kit's mismatch model and the units' gm/ID below.
 
 Mismatch model
@@ -33,32 +34,32 @@ Sizing
 The step at the 31 to 32 carry is bit 5 less bits 0 to 4, so its area terms add over 63 units and its length
 terms over 32 units in one draw and sqrt(341) units in five. The 15 to 16 and 47 to 48 carries are bit 4 less bits 0 to
 3, so their area terms add over 31 units and their length terms over 16 units in one draw and sqrt(85) units in
-four. The unit's gm/ID was taken at 3.125 uA and 0.5 V across it.
+four. The unit's gm/ID was taken at 3.85 uA and 0.5 V across it.
 
 =======================  =========  =========  =========
 Figure                   tt         slow       fast
 =======================  =========  =========  =========
-gm/ID of the unit        3.42 /V    3.84 /V    3.12 /V
-unit, area terms         0.65 %     0.72 %     0.60 %
-31 to 32, area terms     0.052 LSB  0.058 LSB  0.047 LSB
+gm/ID of the unit        3.01 /V    3.42 /V    2.70 /V
+unit, area terms         0.58 %     0.65 %     0.52 %
+31 to 32, area terms     0.046 LSB  0.052 LSB  0.041 LSB
 31 to 32, dl             0.039 LSB  0.039 LSB  0.039 LSB
-31 to 32, 3 sigma        0.19 LSB   0.21 LSB   0.18 LSB
-15 to 16, 3 sigma        0.12 LSB   0.13 LSB   0.12 LSB
+31 to 32, 3 sigma        0.18 LSB   0.19 LSB   0.17 LSB
+15 to 16, 3 sigma        0.11 LSB   0.12 LSB   0.11 LSB
 =======================  =========  =========  =========
 
 The dw term adds 0.004 LSB. The former units of 1.5 um by 0.5 um ran at gm/ID 7.4 to 8.1 and give 1.4 LSB at
 3 sigma on the 31 to 32 carry, about 0.3 LSB (sigma) each from the area terms and from dl, which agrees with
 the spread of 0.14 to 1.55 LSB seen on a few seeds. A longer unit would cut the dl term further, but 3 um already
-leaves the bit sources 0.47 V at the slow corner, where the tails sit at up to 1.47 V under a 2.375 V supply. The
+leaves the bit sources 0.45 V at the slow corner, where the tails sit at up to 1.48 V under a 2.375 V supply. The
 fixed halves keep their short units and give an offset of about 0.74 LSB (sigma) between the tails at code 32,
 which the calibration removes at the cost of about 0.15 deg of trim range.
 
 Bias and start-up
 -----------------
 
-The bit reference xmp0 is 32 bit units fed by two copies of the input sink, 100 uA, and the fixed halves have a
+The bit reference xmp0 is 26 bit units fed by two copies of the input sink, 100 uA, and the fixed halves have a
 reference of 16 short units at 50 uA on a third copy. The cascode bias xmpc is six bit units at 50 uA, 2.7 times
-the unit density, which leaves 0.47 V across each bit source and 0.30 V across its cascode at slow. The ib sinks
+the unit density, which leaves 0.45 V across each bit source and 0.29 V across its cascode at slow. The ib sinks
 are 5 um by 1 um, the same W/L as before, so that ib charges the gates of its five copies within a few ns.
 
 vp holds about 2 pF of gate, 2.5 pF with its extracted wiring, and its reference gives it a time constant of about
@@ -84,16 +85,17 @@ mismatch.
 trim_dac_dc, DC sweep of the 64 codes    tt          slow        fast        Required
 =======================================  ==========  ==========  ==========  ================================
 steer_min_pct                            99.99       99.99       99.99       at least 99
-sum of the outputs                       501.9 uA    497.4 uA    506.8 uA
-sum_spread_pct over the codes            0.0006      0.0017      0.0003      at most 1
-carry 31 to 32                           0.99985     0.99979     0.99988     one LSB
-bit 5 source, least Vsd                  0.54 V      0.47 V      0.61 V
-bit 5 cascode, least Vsd                 0.43 V      0.30 V      0.55 V
-tail node range                          1.21-1.36   1.31-1.47   1.12-1.26
+sum of the outputs                       496.2 uA    491.7 uA    500.9 uA
+sum_spread_pct over the codes            0.0021      0.0063      0.0009      at most 1
+carry 31 to 32                           0.99958     0.99935     0.99968     one LSB
+bit 5 source, least Vsd                  0.52 V      0.45 V      0.59 V
+bit 5 cascode, least Vsd                 0.41 V      0.29 V      0.54 V
+tail node range                          1.19-1.37   1.29-1.48   1.09-1.27
 =======================================  ==========  ==========  ==========  ================================
 
-steer_min_pct is each bit's move into itail_a over its own source's drain current, from runs after the
-testbench was changed to that measure; the other figures of the table are from the runs before.
+steer_min_pct is each bit's move into itail_a over its own source's drain current. The step and power-up
+tables below are from the cell whose bits steered 40 % of each tail (32 reference units, fixed halves of 48
+units), and were not run again on the present one.
 
 =======================================  ==========  ==========  ==========
 trim_dac_step, into a quarter LSB        tt          slow        fast
@@ -124,9 +126,10 @@ Layout
 ------
 
 ``layout/core.py`` now draws two unit arrays in bands, each in common-centroid order in its own ring of dummies:
-the fixed halves and their reference (fa, fb, fref) in 4 rows of 28 short units on top, and the bits and their
-reference (b0 to b5, ref) in 5 rows of 19 bit units below, bit 0 in the centre cell. The kicks and the extra sinks
-lie in the device rows under the arrays. The trim DAC is now 231.5 um by 384.2 um with 5.10 pF of extracted wiring.
+the fixed halves and their reference (fa, fb, fref) in 4 rows of 24 short units on top, and the bits and their
+reference (b0 to b5, ref) in 5 rows of 19 places below, bit 0 in the centre cell and the 6 places that the 89
+units leave as dummies at the array's corners. The kicks and the extra sinks
+lie in the device rows under the arrays. The trim DAC is 220.1 um by 394.0 um with 3.22 pF of extracted wiring capacitance.
 
 ``signoff run signoff/sorrel_core.toml`` passed DRC on both cells, LVS of trim_dac, the planted fault
 dac_unit_wrong_tail (its unit now lies in the fixed band) and the row core_lock, which drifted 0.049 deg at tt,
