@@ -619,3 +619,7 @@ and normalisation of the Hartley figure and the tones' effect on the LO were fou
      - blocking
      - Delay lines narrowed from 6.2 to 4.7 um at the same resistance (5.32 GHz free-running there).
      - rows ``lock_slow_hot_*`` and ``quadrature_slow_hot_*``; doc/notes/divider_lock_slow_hot.rst
+   * - At fast a mismatch sample's untrimmed error lay beyond its trim range (4.7 um lines, 40 % steering).
+     - blocking
+     - The trim DAC steers 49 % of each tail.
+     - row ``mismatch_range_fast``; doc/notes/trim_range_mismatch.rst

@@ -10,6 +10,8 @@ import argparse
 import math
 import os
 import re
+import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -35,9 +37,13 @@ WINDOW = 2.5e-9
 REACH_DELAY = 0.5e-9
 REACH_SETTLE = 6.5e-9
 CARRIES = (16, 32, 48)
-# In the DC walk each bit switches between two sweep points, 0.01 past the half step, because a tanh step
-# swept through the level shifters' latch points stopped the walk on some mismatch samples.
+# The DC walk runs up from code 0 on tanh steps of the bits, as in the model bench, and if it stops, down from
+# code 32 with each bit switching between two points of the sweep, 0.01 past the half step. Each form
+# stopped on some mismatch samples where the other ran (doc/notes/mismatch_bench.rst).
+WALK_WIDTH = 0.05
 WALK_EDGE = 0.51
+# name, style source, start, stop, step sign, options
+WALKS = (("up", 0, 0, model.BITS, 1, "option gminfactor=3"), ("down", 1, model.BITS, 0, -1, ""))
 REACH_TABLE = "reach.raw"
 TRANSIENT_STEP = 4e-12
 TIME_POINT_BUDGET = 25000
@@ -91,13 +97,16 @@ def sensed_top(text):
 
 
 def code_sources(rows, reach_at, tau=model.EDGE_TAU):
-    """Code pins through standard cells. Each bit is its step of the DC walk while v(edges) is 0, and
+    """Code pins through standard cells. Each bit is its step of the DC walk while v(edges) is 0 (a tanh step
+    with v(style) at 0, a jump between sweep points with v(style) at 1), and
     the schedule of tanh edges in time while it is 1; vreachN holds the bit of the code reached, which the
     transient sets while paused, and starts at the last fit code's bit so that its edge moves nothing."""
-    lines = ["vwalk walk 0 dc 0", "vedges edges 0 dc 1"]
+    lines = ["vwalk walk 0 dc 0", "vstyle style 0 dc 0", "vedges edges 0 dc 1"]
     last = rows[-1][0]
     for bit in range(model.BITS):
-        walk = f"(u(v(walk) - {bit + WALK_EDGE:g}) - u(v(walk) - {bit + 1 + WALK_EDGE:g}))"
+        smooth = (f"0.5*(tanh((v(walk) - {bit + 0.5:g})/{WALK_WIDTH:g}) - tanh((v(walk) - {bit + 1.5:g})/{WALK_WIDTH:g}))")
+        stepped = f"(u(v(walk) - {bit + WALK_EDGE:g}) - u(v(walk) - {bit + 1 + WALK_EDGE:g}))"
+        walk = f"((1 - v(style))*{smooth} + v(style)*{stepped})"
         terms = model.edge_terms(rows, bit, tau)
         final = last >> bit & 1
         terms.append(f"+(v(reach{bit}) - {final})*0.5*(1 + tanh((time - {reach_at:.6g})/{tau:.6g}))")
@@ -105,6 +114,18 @@ def code_sources(rows, reach_at, tau=model.EDGE_TAU):
         lines.append(f"bbit{bit} bit{bit} 0 v = {{vdd_logic}}*((1 - v(edges))*{walk} + v(edges)*({' '.join(terms)}))")
         lines.append(f"xbit{bit} code{bit} bit{bit} drive 0 sg13g2_buf_1")
     return "\n".join(lines) + "\n"
+
+
+def walk_deck(session, name):
+    """The session deck's circuit with the DAC walk of that name as its only analysis."""
+    found = [walk for walk in WALKS if walk[0] == name]
+    if not found:
+        raise MismatchError(f"no DAC walk named {name}")
+    _, style, start, stop, sign, options = found[0]
+    control = (DECKS / "walk.sp").read_text()
+    control = (control.replace("@options@", options).replace("@style@", str(style)).replace("@from@", f"{start:g}")
+               .replace("@to@", f"{stop:g}").replace("@walk_step@", f"{sign * model.WALK_STEP:g}"))
+    return session[:session.index("\n.control\n") + 1] + control
 
 
 def session_deck(header, netlist, rows, python=sys.executable):
@@ -234,8 +255,39 @@ def bench(folder, header, netlist):
         (folder / name).unlink(missing_ok=True)
     path = os.environ.get("PYTHONPATH")
     os.environ["PYTHONPATH"] = str(kit.ROOT) + (os.pathsep + path if path else "")
-    _, seconds = model.run_deck(session_deck(header, netlist, rows), folder)
-    return session_figures(folder, seconds)
+    session = session_deck(header, netlist, rows)
+    walked, walk_seconds = walk(folder, session)
+    _, seconds = model.run_deck(session, folder)
+    found = session_figures(folder, seconds + walk_seconds)
+    found["walk_down"] = float(walked == "down")
+    return found
+
+
+def walk(folder, session):
+    """Run the DAC walks in turn, each as its own deck of the session's circuit (the same deck text draws
+    the same mismatch), until one covers every code; its table becomes the session's dac_walk.txt."""
+    stopped = []
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, *_ in WALKS:
+        place = folder / f"walk_{name}"
+        place.mkdir(exist_ok=True)
+        (place / "dac_walk.txt").unlink(missing_ok=True)
+        text = walk_deck(session, name)
+        for local in ("sensed.spice", "codes.spice"):
+            text = text.replace(f".include {local}\n", f".include {folder.resolve() / local}\n")
+        try:
+            model.run_deck(text, place)
+            model.read_walk(place / "dac_walk.txt")
+        except ModelError as error:
+            stopped.append(f"walk {name}: {error}")
+            continue
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        shutil.copyfile(place / "dac_walk.txt", folder / "dac_walk.txt")
+        for line in stopped:
+            print(f"mismatch: {line}", file=sys.stderr)
+        print(f"mismatch: DAC walk {name}", file=sys.stderr)
+        return name, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    raise MismatchError("every DAC walk stopped: " + "; ".join(stopped))
 
 
 def session_figures(folder, seconds):

@@ -45,10 +45,10 @@ def bit_expressions(rows, reach_at):
     return [line.split("v = ", 1)[1].replace("{vdd_logic}", "1") for line in lines if line.startswith("bbit")]
 
 
-def code_at(expressions, time, reached, edges=1.0, walk=0.0):
+def code_at(expressions, time, reached, edges=1.0, walk=0.0, style=0.0):
     code = 0
     for bit, text in enumerate(expressions):
-        text = text.replace("v(edges)", repr(edges)).replace("v(walk)", repr(walk))
+        text = text.replace("v(edges)", repr(edges)).replace("v(walk)", repr(walk)).replace("v(style)", repr(style))
         for other in range(model.BITS):
             text = text.replace(f"v(reach{other})", repr(reached >> other & 1))
         level = eval(text, {"tanh": math.tanh, "u": lambda x: float(x > 0), "time": time})
@@ -76,13 +76,29 @@ def test_code_sources_walk_one_bit_at_a_time_in_dc():
     rows = mismatch.fit_rows()
     expressions = bit_expressions(rows, mismatch.reach_row(0, rows)[1])
     # ngspice gives time the swept value in a dc sweep
-    walked = [code_at(expressions, float(position), edges=0.0, walk=float(position), reached=rows[-1][0])
-              for position in range(7)]
-    assert walked == [0, 1, 2, 4, 8, 16, 32]
-    # each bit switches whole between two points of the sweep, never through half a logic level
-    between = [code_at(expressions, position, edges=0.0, walk=position, reached=rows[-1][0])
+    for style in (0.0, 1.0):
+        walked = [code_at(expressions, float(position), edges=0.0, walk=float(position), style=style,
+                          reached=rows[-1][0]) for position in range(7)]
+        assert walked == [0, 1, 2, 4, 8, 16, 32]
+    # the stepped walk switches each bit whole between two points of the sweep
+    between = [code_at(expressions, position, edges=0.0, walk=position, style=1.0, reached=rows[-1][0])
                for position in (2.5, 2.52, 5.5, 5.52)]
     assert between == [2, 4, 16, 32]
+
+
+def test_walk_decks_run_one_dc_sweep_each_way_on_the_session_circuit():
+    session = ("* title\nxdut a b top\n.include sensed.spice\n.control\ntran 1p 93n\n.endc\n.end\n")
+    up = mismatch.walk_deck(session, "up")
+    down = mismatch.walk_deck(session, "down")
+    for text in (up, down):
+        assert text.startswith("* title\nxdut a b top\n.include sensed.spice\n.control\n")
+        assert "tran" not in text and text.count(".control") == 1 and text.rstrip().endswith(".end")
+        assert "alter vreceiver dc = 0" in text and "wrdata dac_walk.txt" in text
+    assert f"dc vwalk 0 6 {model.WALK_STEP:g}" in up and "alter vstyle dc = 0" in up and "gminfactor=3" in up
+    assert f"dc vwalk 6 0 {-model.WALK_STEP:g}" in down and "alter vstyle dc = 1" in down
+    assert "gminfactor" not in down
+    with pytest.raises(mismatch.MismatchError, match="no DAC walk named sideways"):
+        mismatch.walk_deck(session, "sideways")
 
 
 def test_every_source_edge_is_smooth():

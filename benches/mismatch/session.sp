@@ -1,4 +1,4 @@
-* sorrel-quad mismatch bench: one sample's DAC walk, LO path, calibration on its own model and the code reached
+* sorrel-quad mismatch bench: one sample's LO path, calibration on its own model and the code reached
 .param fin=11e9 ripple=0 t_ramp=40n t_down=1
 .csparam supply_v = {vdd}
 .csparam logic_v = {vdd_logic}
@@ -20,7 +20,7 @@ xdet_en det_en 0 drive 0 sg13g2_buf_1
 xq_inv q_inv 0 drive 0 sg13g2_buf_1
 xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 
-* 10 Gohm from every node, as in the trim bench's dc sweep; that bench's gmin factor of 3 stopped more walks here
+* 10 Gohm from every node, as in the trim bench's dc sweep
 .option method=trap rshunt=1e10
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .save vsense_a#branch vsense_b#branch
@@ -29,22 +29,6 @@ xcmp_clk cmp_clk 0 drive_cal 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 set filetype=binary
-
-* dc walk of the bits with the supplies held up
-alter vvcc dc = $&supply_v
-alter vvcc_cal dc = $&supply_v
-alter vgenerator dc = $&supply_v
-alter vreceiver dc = $&supply_v
-alter vvdd_cal dc = $&logic_v
-alter vvdd_logic dc = $&logic_v
-alter vdrive dc = $&logic_v
-alter vdrive_cal dc = $&logic_v
-alter iiref dc = 100u
-alter vedges dc = 0
-* from code 32 down to code 0, because the first operating point failed at code 0, the most unbalanced code, on some samples
-dc vwalk 6 0 -@walk_step@
-wrdata dac_walk.txt i(vsense_a) i(vsense_b)
-destroy all
 
 * the transient starts from the ramp's zero
 alter vvcc dc = 0

@@ -18,9 +18,12 @@ cell. The detector and the comparator are held off, as in the model bench. The s
 ============================  =======================================================================
 Step                          What is simulated
 ============================  =======================================================================
-DAC walk                      DC sweep of the whole circuit with the supplies held up, walking the code
-                              down from 32 through 16, 8 ... 1 to 0, each bit switching between two
-                              points of the sweep. The bit currents are read from the two tail lines.
+DAC walk                      DC sweep of the whole circuit with the supplies held up and the receiver's
+                              supply at 0 V, walking the code from 0 through 1, 2, 4 ... 32 on tanh steps
+                              of the swept voltage, as in the model bench. If that sweep stops, a second
+                              one walks down from code 32 with each bit switching between two points of
+                              the sweep. Each walk is its own deck of the session's circuit, which draws
+                              the same mismatch. The bit currents are read from the two tail lines.
 Power-up and fit codes        transient at 11 GHz from the 40 ns supply ramp, lock at code 4, then codes
                               16, 60 and 48, set 5, 6.5 and 5 ns before their windows. Each window is
                               2.5 ns, and ends 59.5, 67, 76 and 83.5 ns.
@@ -158,23 +161,29 @@ Stopped sessions
 ----------------
 
 Every stop in the record runs of commits d420243 and 55fbeee was the DAC walk, although ngspice's first error
-line names the transient's operating point: the sweep stopped with a time step too small, each time in an
-npn13G2 of the quads' load model (xquad_i.xq1), either at its first point or where a bit switched. At DC the
-ring holds each quad pair to one side, and the kit's self-heating node stalls the solver in the device that
-carries no current. On the trim DAC that steers 49 % of each tail, three of the first five fast samples
-stopped so. Four changes were run on those five samples, the walk alone:
+line names the transient's operating point: the sweep stopped with a time step too small, each time naming an
+npn13G2 of the quads' load model (xquad_i.xq1), either at its first point or where a bit switched. On the trim
+DAC that steers 49 % of each tail, three of the first five fast samples stopped so. The walk alone was run on
+those five samples and on the first five at tt:
 
-==========================================================  ===================================
-Walk                                                        Samples 1 to 5 that walked
-==========================================================  ===================================
+==========================================================  ===================  ===================
+Walk                                                        fast, walked         tt, walked
+==========================================================  ===================  ===================
 0 to 32 on tanh steps, rshunt and gmin factor 3             2 and 4
 0 to 32 on tanh steps, rshunt only                          1, 2 and 4
 32 down to 0 on tanh steps, rshunt only                     1, 3 and 4
 32 down to 0, each bit switching between two points         1, 2, 4 and 5
-the same with self-heating off in the quads' load           all five
-==========================================================  ===================================
+the same, quads without self-heating                        all five             8 and 9 of ten
+the same, receiver's supply at 0 V                          all five             none
+0 to 32 on tanh steps, gmin factor 3, quads without         1, 2 and 4 [1]       all five
+self-heating, receiver's supply at 0 V
+==========================================================  ===================  ===================
 
-Smaller sweep steps, a higher DC iteration limit and more gmin and source steps did not help. The session now
-walks from code 32 down, each bit switching between two points of the sweep, with rshunt only, and the quads'
-load model has self-heating off in every bench (benches/quad_load.spice). The walk reads the same currents at
-the codes as the tanh walk, to the printed digits (fast sample 1).
+[1] samples 3 and 5 had not finished their walk when the run was stopped.
+
+Smaller sweep steps, a higher DC iteration limit and more gmin and source steps did not help. Each form of
+the walk therefore stops on samples where the other runs, and the bench runs the walk up on tanh steps first
+and the walk down with stepped bits only where the first stops. The quads' load model has self-heating off in
+every bench (benches/quad_load.spice), and the receiver's supply is at 0 V during the walks, so that its
+quads take no part in the DC solution. The stepped walk reads the same currents at the codes as the tanh
+walk, to the printed digits (fast sample 1). Each sample prints walk_down, 1 where the second walk was used.
