@@ -521,6 +521,12 @@ and reached its one-hour time-out per simulation, and the points at 8.51 to 15.4
 ``python3 -m sorrel.lock_sweep ... --extracted`` at code 0 on each crossing alone, stopped after three steps of
 the upper search for lack of time.
 
+The points in the table were run on the cells of commit d72d307, whose trim DAC steered 40 % of each tail.
+With the present DAC, which steers 49 %, the whole circuit's lock bench locked at 10.3 GHz at codes 0 and 63
+with the fast models at -40 C and 2.375 V (drift at most 0.10 degree, ``signoff sim signoff/sorrel_quad.toml
+lock --corner fast --at temp=-40``, on a first drawing of the same DAC sizes whose fixed array was 28 units
+wide), and the rows lock_slow_hot_* hold the upper edge; the edges were not bisected again.
+
 Headroom
 --------
 
@@ -642,7 +648,7 @@ planted layout fault.
 
 The drawn trim DAC settles more slowly than its schematic: from code 31 to 32 in 6.8 ns and over the full
 scale in 11.5 ns at slow, against 1.6 and 5.6 ns (``benches/blocks/trim_dac_step.sp`` with the extracted
-netlist, doc/notes/trim_dac_drawn_settling.rst). Its switch gate lines are drawn beside their own bits, bias
+netlist, doc/notes/trim_dac_drawn_settling.rst, on the cell that steered 40 % of each tail, not run again). Its switch gate lines are drawn beside their own bits, bias
 tracks stand a free slot from tracks that switch, and the two tails are kept apart, which took the step from
 31 to 32 from 10 ns and the full scale from 15 ns; the loop's residual then stays within 0.34 degrees.
 
