@@ -69,7 +69,7 @@ mismatch-record: rtl extracted
 	$(PYTHON) records/mismatch.py --jobs 3 --out build/mismatch \
 	  --table doc/records/mismatch.csv --summary doc/records/mismatch.md
 
-# the row mismatch_irr as a record: 10 samples a corner of the mismatch bench, about 225 CPU-minutes
+# the row mismatch_irr as a record: 10 samples a corner of the mismatch bench, about 110 CPU-minutes
 .PHONY: mismatch-irr-record
 mismatch-irr-record: all
 	signoff sim records/mismatch_irr.toml mismatch --corner tt,slow,fast --samples 10 --out build/mismatch_irr \

@@ -1,23 +1,21 @@
 .subckt quad_load vcc vss lo_p lo_n rf_p rf_n if_p if_n
 
 * switching quad
-* self-heating off in the load's devices, because at DC the ring holds each pair to one side and the kit's
-* thermal node stalled the solver at the device that carries no current
-xq1 if_p lo_p em_p vss npn13G2 Nx=2 selft=0 ; Nx=2 switches 1 mA peak at 0.5 mA per Nx, fT 250 GHz
-xq2 if_n lo_n em_p vss npn13G2 Nx=2 selft=0 ; as xq1
-xq3 if_p lo_n em_n vss npn13G2 Nx=2 selft=0 ; as xq1
-xq4 if_n lo_p em_n vss npn13G2 Nx=2 selft=0 ; as xq1
+xq1 if_p lo_p em_p vss npn13G2 Nx=2 ; Nx=2 switches 1 mA peak at 0.5 mA per Nx, fT 250 GHz
+xq2 if_n lo_n em_p vss npn13G2 Nx=2 ; as xq1
+xq3 if_p lo_n em_n vss npn13G2 Nx=2 ; as xq1
+xq4 if_n lo_p em_n vss npn13G2 Nx=2 ; as xq1
 
 * rf transconductor, inputs held at bias
-xq5 em_p rf_p rs_p vss npn13G2 Nx=4 selft=0 ; Nx=4 at 0.25 mA per Nx, fT 180 GHz, low rb for noise
-xq6 em_n rf_n rs_n vss npn13G2 Nx=4 selft=0 ; as xq5
+xq5 em_p rf_p rs_p vss npn13G2 Nx=4 ; Nx=4 at 0.25 mA per Nx, fT 180 GHz, low rb for noise
+xq6 em_n rf_n rs_n vss npn13G2 Nx=4 ; as xq5
 xr5 rs_p tail vss rppd w=4u l=0.8u b=0 ; 60 ohm degeneration
 xr6 rs_n tail vss rppd w=4u l=0.8u b=0 ; as xr5
 
 * tail sink, 2 mA
-xq7 tail tref te vss npn13G2 Nx=8 selft=0 ; Nx=8 at 0.25 mA per Nx
+xq7 tail tref te vss npn13G2 Nx=8 ; Nx=8 at 0.25 mA per Nx
 xr7 te vss vss rppd w=8u l=1.5u b=0 ; 50 ohm, 0.1 V
-xq8 tref tref tre vss npn13G2 Nx=1 selft=0 ; 1/8 of xq7 at twice its density
+xq8 tref tref tre vss npn13G2 Nx=1 ; 1/8 of xq7 at twice its density
 xr8 tre vss vss rppd w=1u l=1.5u b=0 ; 8 times xr7, so xq7 mirrors 8:1
 xr9 vcc tref vss rppd w=1u l=24u b=0 ; about 250 uA reference
 xc9 tref vss cap_cmim w=20u l=20u

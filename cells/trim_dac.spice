@@ -35,8 +35,8 @@ xmkcn vc_kick vc_sense vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p 
 xmkcd vc vc_kick vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; about 180 uA with its gate at vcc
 
 * fixed halves, 40 units each, on a gate and reference of their own
-* the bits carry about half of the tails' sum, so codes 0 and 63 steer 49 % of each tail; at 40 % the phase per
-* code at fast left a mismatched sample's untrimmed error outside the range
+* the bits carry about half of the tails' sum, so codes 0 and 63 steer 49 % of each tail, which keeps a
+* mismatched sample's untrimmed error inside the range at fast
 * their mismatch is an offset that calibration removes, so they keep short units, and their gate area stays off vp
 * a set bit sends its current to itail_a, the I stage's tail, which raises the lag of Q behind I
 xmf0 rf vf vcc vcc sg13_hv_pmos w=24u l=0.5u ng=16 as=6.96p ad=6.96p ps=57.28u pd=57.28u ; 16 fixed units, 50 uA

@@ -438,13 +438,13 @@ at least 0). The controller's two searches run on the model with no detector ske
 Mismatch
 --------
 
-The mismatch bench runs each mismatch sample in one ngspice session: the trim DAC's bit currents from a DC
-walk of the codes, lock and four windows at the fit codes, a pause in which the sample's own model is fitted
-and the controller's two searches run on it, and one window at the code reached, where the image rejection is
-taken on transistors from the LO fundamentals (doc/notes/mismatch_bench.rst). The detector's and comparator's
-offsets are not simulated and are taken as zero. The row runs as a record and not in CI. From
-``make mismatch-irr-record`` on commit d420243 (doc/records/mismatch_irr.md), extracted divider and trim DAC with
-the 6.2 um delay lines of that commit; the record was not run again with the 4.7 um lines:
+The mismatch bench runs each mismatch sample as one ngspice session of the LO path, lock and four windows at
+the fit codes, a pause in which the sample's own model is fitted and the controller's two searches run on it,
+and one window at the code reached, where the image rejection is taken on transistors from the LO
+fundamentals. The trim DAC's bit currents come from a DC walk of the codes in decks of the same circuit,
+which draw the same mismatch (doc/notes/mismatch_bench.rst). The detector's and comparator's offsets are not
+simulated and are taken as zero. The row runs as a record and not in CI. From ``make mismatch-irr-record`` on
+commit a5d86af (doc/records/mismatch_irr.md), extracted divider and trim DAC:
 
 .. list-table::
    :header-rows: 1
@@ -454,25 +454,34 @@ the 6.2 um delay lines of that commit; the record was not run again with the 4.7
      - Lowest (dB)
      - Median (dB)
      - Raw error at code 32 (deg)
+     - Least range margin (deg)
    * - tt
-     - 9 of 10
-     - 38.0
-     - 42.4
-     - -1.05 to +1.44
+     - 10 of 10
+     - 39.2
+     - 42.8
+     - -1.68 to +1.63
+     - 7.17
    * - slow
      - 9 of 10
-     - 37.8
-     - 42.4
-     - -1.88 to +0.83
+     - 38.1
+     - 42.0
+     - -1.31 to +1.36
+     - 8.42
    * - fast
-     - 8 of 10
-     - 39.3
-     - 41.7
-     - -1.35 to +1.28
+     - 10 of 10
+     - 37.5
+     - 43.0
+     - -2.07 to +1.59
+     - 3.46
 
-Every sample that ran meets 32 dB. Four sessions stopped with a time step too small, three in the DC walk
-of the codes, and they fail the row. Under mismatch the sample's spans range from 4.17 to 7.44 degrees and the
-DAC's carry from 31 to 32 from 0.95 to 1.15 LSB.
+Every sample that ran meets 32 dB. The range margin is how far the sample's trim range, from its own model at
+codes 0 and 63, reaches past quadrature at its nearer end, and the row mismatch_range_fast of
+``signoff/sorrel_mismatch.toml`` holds the first five samples at fast to at least 1.3 degrees, the detector's
+skew and offset budgets, in CI. Slow sample 3 stopped, both of its DAC walks ending with a time step too
+small, and fails the row. The lowest figure, fast sample 5, has an untrimmed error of -2.07 degrees at code 32
+and ends at code 55, with 3.46 degrees of range left past quadrature. With the trim DAC steering 40 % of each
+tail, the same sample's range ended 0.31 degrees short of quadrature and both searches stopped at code 63
+(doc/notes/trim_range_mismatch.rst).
 
 Lock range
 ----------
@@ -666,14 +675,15 @@ Known limitations
   (doc/notes/trim_mechanism.rst). The span falls where the ring runs free far above 5.5 GHz, as at fast.
 - At fast, with I and Q 4 degrees apart at the pins, the calibration ends at the end of the trim range and
   reaches 36.3 dB, which meets the 32 dB row and misses the 40 dB stretch.
-- With the fast models at -40 C the supply-ripple sideband at 10.3 GHz is -35.45 dBc at 2.375 V, 0.55 dB
-  inside the limit.
+- With the fast models at -40 C the supply-ripple sideband at 10.3 GHz was -35.45 dBc at 2.375 V, 0.55 dB
+  inside the limit, on the cells of commit d72d307, whose trim DAC steered 40 % of each tail.
 - The mismatch row runs as a record and not in CI, and its bench takes the detector's and comparator's
-  offsets as zero (doc/notes/mismatch_bench.rst, doc/records/mismatch_irr.md). The detector's I-Q skew is
+  offsets as zero (doc/notes/mismatch_bench.rst, doc/records/mismatch_irr.md). One sample of the 30, slow
+  sample 3, stops in both DAC walks and fails the row. The detector's I-Q skew is
   -0.49 to +0.55 degrees on 10 samples at typical (block testbench), beyond the 0.3 degree budget on half of
   them, and averaging the two codes cancels offset only where the phase per code is uniform.
-- Untrimmed amplitude imbalance under mismatch (up to 0.22 dB at the code reached in the mismatch record,
-  0.37 dB on another sample of ``--seed 1``) takes a large part of the margin of the 32 dB row.
+- The trim does not correct amplitude imbalance. Under mismatch Q over I reaches 0.22 dB at the code reached
+  (fast sample 5 of the mismatch record), which alone limits image rejection there to 37.8 dB.
 - The model's temperature and supply terms are zero, so the model holds at the corner of its fit only, and
   the model sweep and yield records are not built.
 - The drawn trim DAC settles in 6.8 to 11.5 ns at slow, against 1.6 to 5.6 ns on the schematic, while the

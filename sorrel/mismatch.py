@@ -116,6 +116,15 @@ def code_sources(rows, reach_at, tau=model.EDGE_TAU):
     return "\n".join(lines) + "\n"
 
 
+def quad_without_self_heating(text):
+    """The receiver's quad load model with self-heating off in every npn13G2. In the DC walks the kit's
+    thermal node stalled the solver in the quads on some mismatch samples, and the other benches keep the
+    model as it is, because with self-heating off the power-up bench's vcc sweep stopped at tt."""
+    if not re.search(r"npn13G2 Nx=\d+", text):
+        raise MismatchError("the quad load model has no npn13G2")
+    return re.sub(r"(npn13G2 Nx=\d+)(?! selft)", r"\1 selft=0", text)
+
+
 def walk_deck(session, name):
     """The session deck's circuit with the DAC walk of that name as its only analysis."""
     found = [walk for walk in WALKS if walk[0] == name]
@@ -251,6 +260,7 @@ def bench(folder, header, netlist):
     reach_at = reach_row(0, rows)[1]
     (folder / "sensed.spice").write_text(sensed_top((kit.ROOT / "cells" / "sorrel_quad.spice").read_text()))
     (folder / "codes.spice").write_text(code_sources(rows, reach_at))
+    (folder / "quad_load.spice").write_text(quad_without_self_heating((kit.ROOT / "benches" / "quad_load.spice").read_text()))
     for name in ("dac_walk.txt", "lo_fit.raw", REACH_TABLE, "waves.raw"):
         (folder / name).unlink(missing_ok=True)
     path = os.environ.get("PYTHONPATH")
@@ -273,7 +283,7 @@ def walk(folder, session):
         place.mkdir(exist_ok=True)
         (place / "dac_walk.txt").unlink(missing_ok=True)
         text = walk_deck(session, name)
-        for local in ("sensed.spice", "codes.spice"):
+        for local in ("sensed.spice", "codes.spice", "quad_load.spice"):
             text = text.replace(f".include {local}\n", f".include {folder.resolve() / local}\n")
         try:
             model.run_deck(text, place)

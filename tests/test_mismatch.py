@@ -348,3 +348,15 @@ def test_main_fails_without_its_run_folder_or_header(tmp_path, monkeypatch):
     assert mismatch.main([]) == 1
     assert mismatch.main(["reach", "--dir", str(tmp_path)]) == 1
     assert not (tmp_path / "reach.raw").exists()
+
+
+def test_the_quad_load_loses_self_heating_in_every_device():
+    text = "xq1 a b c vss npn13G2 Nx=2 ; note\nxq5 d e f vss npn13G2 Nx=4\nxr1 a b vss rppd w=4u l=1u b=0\n"
+    found = mismatch.quad_without_self_heating(text)
+    assert found.count("selft=0") == 2
+    assert "npn13G2 Nx=2 selft=0 ; note" in found and "npn13G2 Nx=4 selft=0\n" in found
+    assert mismatch.quad_without_self_heating(found) == found
+    shipped = mismatch.quad_without_self_heating((kit.ROOT / "benches" / "quad_load.spice").read_text())
+    assert shipped.count("selft=0") == 8
+    with pytest.raises(mismatch.MismatchError, match="no npn13G2"):
+        mismatch.quad_without_self_heating("xr1 a b vss rppd w=4u l=1u b=0\n")

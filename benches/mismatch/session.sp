@@ -5,7 +5,7 @@
 .include @header@
 .include @netlist@
 .include sensed.spice
-.include @root@/benches/quad_load.spice
+.include quad_load.spice
 .include @pdk@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include @root@/benches/fixture.spice
 .include codes.spice

@@ -3,7 +3,7 @@ set wr_singlescale
 set wr_vecnames
 @options@
 
-* supplies held up, the receiver's off so that its quads take no part in the DC solution
+* supplies held up, the receiver's at 0 V so that its quads draw no current
 alter vvcc dc = $&supply_v
 alter vvcc_cal dc = $&supply_v
 alter vgenerator dc = $&supply_v

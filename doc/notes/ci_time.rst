@@ -109,9 +109,10 @@ fault's row; the model bench's DAC walk now uses the trim bench's solver options
 that change, took 73 minutes and ended SIGNOFF OPEN with all planted faults caught; a lock-edge sweep ran
 beside it at the lowest priority for most of that time.
 
-The mismatch row was left out of CI. Its bench takes 23,600 to 24,300 time points and 6 to 9 CPU-minutes a
-sample (doc/notes/mismatch_bench.rst), about 225 CPU-minutes for its 30 samples, which would take CI to about
-90 minutes. It runs as the record ``make mismatch-irr-record``.
+The mismatch row was left out of CI. Its bench took 3.1 to 4.2 CPU-minutes a sample, DAC walks included, in
+the record run of commit a5d86af, about 110 CPU-minutes for its 30 samples, which would take CI to its 75
+minutes or past them. It runs as the record ``make mismatch-irr-record``, and ``signoff/sorrel_mismatch.toml``
+runs its first five samples at fast in CI on two cores beside the other configurations.
 
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
 14 cycles, so a cal run cannot be shorter than about 230 ns).

@@ -183,7 +183,8 @@ self-heating, receiver's supply at 0 V
 
 Smaller sweep steps, a higher DC iteration limit and more gmin and source steps did not help. Each form of
 the walk therefore stops on samples where the other runs, and the bench runs the walk up on tanh steps first
-and the walk down with stepped bits only where the first stops. The quads' load model has self-heating off in
-every bench (benches/quad_load.spice), and the receiver's supply is at 0 V during the walks, so that its
-quads take no part in the DC solution. The stepped walk reads the same currents at the codes as the tanh
+and the walk down with stepped bits only where the first stops. In the mismatch bench alone, session and walks
+alike, the quads' load model has self-heating off (``sorrel.mismatch.quad_without_self_heating``): without it
+fast sample 3 stopped in both walks, and in every bench it stopped the power-up bench's vcc sweep at tt. The
+receiver's supply is at 0 V during the walks, so that its quads draw no current there. The stepped walk reads the same currents at the codes as the tanh
 walk, to the printed digits (fast sample 1). Each sample prints walk_down, 1 where the second walk was used.

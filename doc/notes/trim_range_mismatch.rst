@@ -14,7 +14,7 @@ samples 7 and 9 reach only 0.54 and 0.76 degrees past quadrature.
 
 The row ``mismatch_range_fast`` of ``signoff/sorrel_mismatch.toml`` holds the first five samples at fast to a
 range margin of 1.3 degrees, the detector's skew and offset budgets, so that neither search stops at a rail.
-On commit 55fbeee it reads -0.31 degrees at sample 5.
+On the cells of commit 572c5b7 it read -0.31 degrees at sample 5.
 
 Cause
 -----
@@ -56,6 +56,13 @@ and at 10.3 GHz with the fast models at -40 C and 2.375 V (drift at most 0.10 de
 Fix
 ---
 
-The trim DAC steers 49 % of each tail. The cost is a larger end step, 0.58 to 0.71 degrees against 0.48 to
-0.54, in the trim_step row that was already out of reach, and a cubic model that is a poorer fit at the steep
-ends.
+The trim DAC steers 49 % of each tail (cells/trim_dac.spice, doc/notes/trim_dac_matching.rst). In the
+mismatch record of commit a5d86af (doc/records/mismatch_irr.md) every sample's range reaches at least 3.46
+degrees past quadrature at its nearer end (fast sample 5, untrimmed error -2.07 degrees, code 55 reached),
+7.17 at tt and 8.42 at slow, and every sample that ran meets 32 dB, the lowest at 37.5 dB. The row
+mismatch_range_fast holds samples 1 to 5 at fast, which read 5.71, 7.74, 4.97, 7.01 and 3.46 degrees.
+
+The cost is a larger end step in the trim_step row, which was already out of reach, and a cubic model that
+follows the steeper ends less closely. The mismatch bench's DAC walk also met more convergence failures on
+the new cell, which the two walks of the bench now cover on all but one sample of the record
+(doc/notes/mismatch_bench.rst).

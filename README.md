@@ -94,13 +94,16 @@ shows them out of reach, and mismatch_irr). The planted circuit faults
 `tests/faults/dac_msb_switch_narrow.patch` (row trim_monotonic, -0.054 deg, through the model's bit currents)
 and the controller fault `tests/faults/second_pass_not_inverted.patch` (row logic_bench) are caught.
 
-The mismatch row runs as a record and not in CI, because its 30 samples take about 225 CPU-minutes and
-would take CI to about 90 minutes (`make mismatch-irr-record`, doc/records/mismatch_irr.md). Its bench
-simulates each sample's own DAC currents, phase curve and fit, runs the controller's searches on the
+The mismatch row runs as a record and not in CI, because its 30 samples take about 110 CPU-minutes, which
+would take CI to its 75 minutes or past them (`make mismatch-irr-record`, doc/records/mismatch_irr.md). Its
+bench simulates each sample's own DAC currents, phase curve and fit, runs the controller's searches on the
 sample's model and then the transistors at the code reached, but takes the detector's and comparator's
-offsets as zero. In its run on commit d420243, with the 6.2 um delay lines of that commit and not run again
-since, the 26 samples that ran to the end met 32 dB (lowest 37.8 dB,
-slow), and 4 sessions stopped with a time step too small, which fails the row.
+offsets as zero. In its run on commit a5d86af, 29 of the 30 samples ran to the end and met 32 dB (lowest
+37.5 dB, fast), and slow sample 3 stopped in both of its DAC walks, which fails the row. Every sample's trim
+range reaches at least 3.46 deg past quadrature at its nearer end. The configuration `sorrel_mismatch` runs
+the first five samples at fast in CI and holds that range margin to at least 1.3 deg, the detector's skew
+and offset budgets (row mismatch_range_fast); with the trim DAC steering 40 % of each tail, fast sample 5
+read -0.31 deg there, its untrimmed error lying beyond its range (doc/notes/trim_range_mismatch.rst).
 
 | Row of `sorrel_core` | Limit | Worst (others) | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -173,7 +176,7 @@ Other targets:
 | `make crossed-corners` | each block's testbench at the four crossings and the three locked corners, into `doc/records/crossed_corners.*` |
 | `make mismatch-record` | 10 fixed mismatch seeds at each corner: raw phase error, trim span, DAC carry steps and detector skew, then the cal bench on the three worst seeds (`python3 records/mismatch.py --no-loop` leaves the cal runs out and says so), into `doc/records/mismatch.*` |
 | `make model` | the phase model compiled by OpenVAF into `build/model/sorrel_phase.osdi` (part of `make all`) |
-| `make mismatch-irr-record` | the mismatch bench of the row mismatch_irr on its 10 samples at each corner, into `doc/records/mismatch_irr.*` (about 225 CPU-minutes) |
+| `make mismatch-irr-record` | the mismatch bench of the row mismatch_irr on its 10 samples at each corner, into `doc/records/mismatch_irr.*` (about 110 CPU-minutes) |
 | `make layout` | the drawn divider and trim DAC from `layout/core.py`, into `build/layout` (part of `make all`) |
 | `make logic-bench`, `make reset-test` | the controller's self-checking testbench and reset test in Icarus |
 
@@ -197,7 +200,7 @@ the model's phase against code beside the transistors', `python3 -m sorrel.plots
 | `model/` | the Verilog-A phase model |
 | `flow/` | the controller's OpenROAD configuration, constraints and flow script |
 | `layout/` | the gdstk script that draws the divider and trim DAC, and the script that draws its picture |
-| `signoff/` | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole circuit, the drawn core and the mismatch row at fast), the locked limits and the pending list |
 | `records/` | the configurations and scripts of the mismatch records |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, design notes, records of runs too long for CI (`doc/records`) and plots |
