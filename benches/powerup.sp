@@ -73,7 +73,9 @@ xcmp_seen cmp_seen cmp_out drive_cal 0 sg13g2_buf_1
 
 * 10 Gohm from every node to ground, because nodes that carry only junction leakage at low vcc stop the
 * sweep without it (seen between 0.1 and 0.5 V, most often at -40 C). It draws at most 0.27 nA a node.
-.option reltol=1e-4 rshunt=1e10
+* gmin stepped by a factor of 3, as in the trim bench: without it the way down stopped where iref switches at
+* 1.5 V on the circuit with the iq_buffer reference fault, so that run gave no figure
+.option reltol=1e-4 rshunt=1e10 gminfactor=3
 .save v(sweep) v(vcc) v(iref) i(viref)
 .include $ROOT/benches/vce_probes.inc
 

@@ -150,25 +150,25 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - Unit
    * - Image rejection at 5.5 GHz after calibration, lower of LO and quads
      - at least 32
-     - 65.4
-     - 67.4
-     - 53.6
+     - 65.2
+     - 61.6
+     - 53.8
      - dB
    * - Image rejection before calibration, lower of LO and quads
      - reported
+     - 47.2
      - 45.6
-     - 44.8
-     - 43.2
+     - 44.6
      - dB
    * - Image rejection after calibration, I and Q 4 degrees apart, lower of both signs
      - at least 32 (stretch 40)
-     - 47.2
-     - 40.4
-     - 36.3
+     - 46.7
+     - 57.5
+     - 36.0
      - dB
    * - Image rejection before calibration, I and Q 4 degrees apart, higher of both signs
      - at most 32
-     - 30.6
+     - 30.5
      - 31.0
      - 29.9
      - dB
@@ -180,7 +180,7 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - cycles
    * - Power with calibration done
      - at most 40 at tt
-     - 38.7
+     - 38.6
      - 
      - 
      - mW
@@ -188,19 +188,19 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - at most 1
      - 0.007
      - 0.012
-     - 0.038
+     - 0.032
      - uA
    * - Largest Vce, power-up through calibration
      - at most 1.5
-     - 1.34
-     - 1.30
-     - 1.42
+     - 1.33
+     - 1.29
+     - 1.43
      - V
    * - Largest Vce over the band and trim range, with power-down
      - at most 1.5
-     - 1.35
-     - 1.31
-     - 1.40
+     - 1.34
+     - 1.30
+     - 1.41
      - V
    * - Largest Vce, vcc swept slowly up and down, iref from 0 V or from 1.5 V
      - at most 1.5
@@ -210,61 +210,61 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - V
    * - Lock time after the supplies reach 90 %, worst of band and codes
      - at most 50
-     - 18.0
-     - 15.3
-     - 18.0
+     - 17.6
+     - 9.0
+     - 17.6
      - ns
    * - Phase drift over the last 20 ns, worst of band and codes
      - at most 2
-     - 0.241
-     - 0.196
-     - 0.316
+     - 0.231
+     - 0.181
+     - 0.300
      - deg
    * - Lag of Q behind I, over the band and trim range
      - 0 to 180
-     - 84.2 to 95.2
-     - 82.7 to 97.0
-     - 85.8 to 93.5
+     - 81.5 to 97.9
+     - 79.5 to 100.1
+     - 83.0 to 96.4
      - deg
    * - I and Q swing at the quad load, smallest
      - at least 300
-     - 435
-     - 468
-     - 411
+     - 432
+     - 466
+     - 407
      - mVpp
    * - Phase error span below code 32
      - at least 6
-     - 5.86
-     - 6.79
-     - 3.40
+     - 9.17
+     - 9.76
+     - 6.52
      - deg
    * - Phase error span above code 32
      - at least 6
-     - 5.76
-     - 6.91
-     - 3.36
+     - 9.11
+     - 10.00
+     - 6.42
      - deg
    * - Largest step between adjacent codes
      - at most 0.25
-     - 0.538
-     - 0.511
-     - 0.479
+     - 0.670
+     - 0.585
+     - 0.714
      - deg
    * - Spur at 100 MHz offset, 50 mVpp ripple on vcc, worse band edge
      - at most -35
+     - -36.7
+     - -37.1
      - -36.6
-     - -37.0
-     - -36.3
      - dBc
    * - Model against transistors, phase error at codes 0, 32 and 63 (model)
      - at most 0.5
-     - 0.040
+     - 0.409
      - 
      - 
      - deg
    * - Smallest phase step between adjacent codes (model)
      - at least 0
-     - 0.068
+     - 0.092
      - 
      - 
      - deg
@@ -331,49 +331,49 @@ extracted divider and trim DAC.
      - slow (deg)
      - fast (deg)
    * - 0
-     - -6.13 / +0.35
-     - -7.10 / +2.13
-     - -3.71 / -1.55
+     - -9.44 / +0.02
+     - -10.07 / +2.16
+     - -6.83 / -2.33
    * - 1
-     - -5.60 / +0.43
-     - -6.59 / +2.14
-     - -3.23 / -1.38
+     - -8.77 / +0.06
+     - -9.49 / +2.15
+     - -6.11 / -2.17
    * - 31
-     - -0.35 / -0.52
-     - -0.34 / -0.47
-     - -0.35 / -0.51
+     - -0.36 / -0.51
+     - -0.36 / -0.46
+     - -0.36 / -0.51
    * - 32
-     - -0.28 / -0.64
+     - -0.27 / -0.66
      - -0.31 / -0.56
-     - -0.31 / -0.57
+     - -0.30 / -0.58
    * - 62
-     - +5.11 / -1.26
-     - +6.21 / -2.88
-     - +2.74 / +0.46
+     - +8.30 / -0.78
+     - +9.18 / -2.76
+     - +5.57 / +1.33
    * - 63
-     - +5.48 / -1.20
-     - +6.60 / -2.88
-     - +3.05 / +0.58
+     - +8.84 / -0.72
+     - +9.68 / -2.77
+     - +6.12 / +1.46
    * - Mean step, codes 1 to 31, quad bases
-     - 0.175
-     - 0.208
-     - 0.096
+     - 0.280
+     - 0.304
+     - 0.192
    * - Steps 0 to 1 and 62 to 63, quad bases
-     - 0.538 / 0.374
-     - 0.510 / 0.396
-     - 0.479 / 0.305
+     - 0.669 / 0.536
+     - 0.585 / 0.501
+     - 0.714 / 0.549
    * - DAC step at the 31 to 32 carry (LSB)
-     - 1.0002
-     - 1.0001
-     - 1.0001
+     - 0.9997
+     - 0.9995
+     - 0.9997
    * - Largest change within a step's window (settling)
-     - 0.053
-     - 0.145
-     - 0.053
+     - 0.063
+     - 0.189
+     - 0.064
    * - Amplitude imbalance at codes 0 and 63 (dB)
-     - 0.066
-     - 0.037
-     - 0.145
+     - 0.085
+     - 0.043
+     - 0.202
 
 The quads follow the zero crossings of the ring's outputs, whose third harmonic moves them against the
 ring's fundamental, so the quad bases and the ring move in opposite directions (doc/notes/trim_mechanism.rst).
