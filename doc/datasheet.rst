@@ -132,7 +132,7 @@ detector on or flips q_inv, which leaves 15 ns to settle.
 Performance
 -----------
 
-The figures below are from the run of ``.ci/run`` on a clean clone of commit 01282e3
+The figures below are from the run of ``.ci/run`` on a clean clone of commit a99f6b2
 (``signoff run signoff/sorrel_quad.toml``), with the divider and the trim DAC taken from the extraction of
 their layouts and the other blocks from their schematics, and the two model rows from the Verilog-A model
 fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C, and fast is ff with
@@ -270,21 +270,16 @@ fitted in the same run. tt is 2.5 V and 27 C, slow is ss with 2.375 V and -40 C,
      - deg
 
 Image rejection is taken from the LO fundamentals at the quad bases and through the receiver's quads from
-two small RF tones, and each row takes the lower figure (see Image rejection through the quads). With I and
-Q 4 degrees apart the quads read up to 1.7 dB below the fundamentals after calibration (slow, unbalance -1,
-44.8 against 46.6 dB). At tt with unbalance +1 the loop ended 0.08 degrees from quadrature at the
-fundamentals (47.9 dB) and the quads read 47.2 dB. The 40 dB stretch is met at tt and slow, with 0.4 dB to
-spare at slow with unbalance +1 (40.4 dB through the quads), and missed at fast: the trim span there is 3.4
-degrees on each side, less than the 4 degrees by which the unbalanced case moves I and Q apart, so the loop
-ends at code 63 with unbalance -1 (1.22 degrees from quadrature, 36.3 dB from the fundamentals) and at code
-0 with +1 (0.62 degrees, 38.3 dB). The trim span at tt and fast and the code step at every corner miss the
-specification, and analysis with three recorded attempts shows them out of reach
-(doc/notes/trim_mechanism.rst); the span shrinks where the ring runs free far above the 5.5 GHz of the
-bench, as it does at fast since the delay lines were narrowed for lock at the band's upper edge
-(doc/notes/divider_lock_slow_hot.rst).
+two small RF tones, and each row takes the lower figure (see Image rejection through the quads). The trim DAC
+steers 49 % of each tail, which gives at least 6.42 degrees on each side of code 32 at every corner. The 40 dB
+stretch with I and Q 4 degrees apart is met at tt and slow and missed at fast: with unbalance +1 the loop
+ends at code 4, where the steps are coarsest, 0.49 degrees from quadrature with Q over I at +0.21 dB, and the
+quads read 35.9 dB against 37.9 dB from the fundamentals. The largest code step misses the specification at
+every corner, and analysis with three recorded attempts shows it out of reach (doc/notes/trim_mechanism.rst).
+Power at fast is 43.1 mW; the power row holds at typical.
 
 With the slow models at 85 C (rows lock_slow_hot_low and _high, quadrature_slow_hot_low and _high, vcc 2.375
-and 2.625 V) the phase drift is at most 0.322 degree and Q lags I by 86.5 to 92.9 degrees over the band
+and 2.625 V) the phase drift is at most 0.278 degree and Q lags I by 84.5 to 95.0 degrees over the band
 and codes 0, 32 and 63.
 
 Image rejection through the quads
@@ -320,7 +315,7 @@ Trim
 The trim bench steps the code through 0, 1, 31, 32, 62 and 63 at 11 GHz and reads the phase error (lag of Q
 behind I less 90 degrees) over the last 5 ns of each 10 ns step, at the quad bases and at the ring's own
 outputs, with the DAC's currents from a DC sweep of all 64 codes in the same bench, each point starting from
-the one before (doc/notes/trim_dac_dc_sweep.rst). Figures from the run of ``.ci/run`` on commit 01282e3,
+the one before (doc/notes/trim_dac_dc_sweep.rst). Figures from the run of ``.ci/run`` on commit a99f6b2,
 extracted divider and trim DAC.
 
 .. list-table::
@@ -379,7 +374,7 @@ The quads follow the zero crossings of the ring's outputs, whose third harmonic 
 ring's fundamental, so the quad bases and the ring move in opposite directions (doc/notes/trim_mechanism.rst).
 The phase is steeper against the code at the ends of the range than in its middle, so the steps between
 codes 0 and 1 and between 62 and 63 are the largest, although the DAC's own step at the middle carry is one
-LSB within 0.03 %. On the extracted core the phase within each step's window still moves by 0.05 to 0.14
+LSB within 0.05 %. On the extracted core the phase within each step's window still moves by 0.06 to 0.19
 degrees (0.08 to 0.22 before the DAC's gate lines were drawn beside their bits), because the drawn DAC
 settles more slowly than the schematic (doc/notes/trim_dac_drawn_settling.rst), so these step figures are not
 fully settled; on the schematic the change was 0.01 degrees or less.
@@ -395,8 +390,8 @@ measured curve (doc/notes/model.rst). The model bench fits it in its own run: th
 of code 0 and the six one-hot codes, the LO path's phase at codes 4, 16, 48 and 60, and the compiled model
 judged against the transistors at codes 0, 32 and 63, which the fit does not use.
 
-Figures from the model bench in the CI run of commit 01282e3 at tt, transistors on the extracted divider and
-trim DAC, model with the parameters fitted in that run.
+Figures from the model bench in the run of ``.ci/run`` on commit a99f6b2 at tt, transistors on the extracted
+divider and trim DAC, model with the parameters fitted in that run.
 
 .. list-table::
    :header-rows: 1
@@ -407,33 +402,34 @@ trim DAC, model with the parameters fitted in that run.
      - Transistors, Q/I (dB)
      - Model, Q/I (dB)
    * - 0
-     - -5.845
-     - -5.835
-     - 0.070
-     - 0.069
+     - -9.125
+     - -9.487
+     - 0.088
+     - 0.086
    * - 32
-     - -0.267
-     - -0.229
-     - -0.000
+     - -0.254
+     - -0.208
      - -0.001
+     - -0.002
    * - 63
-     - +5.268
-     - +5.308
-     - -0.071
-     - -0.068
+     - +8.570
+     - +8.978
+     - -0.090
+     - -0.086
 
-The model agrees within 0.040 deg (row model_agree, at most 0.5 deg). The fit's residual at its four codes
-is 0.012 deg rms, its coefficients are -0.263 deg of offset, 5.448 deg of linear and 56.32 deg of cubic term,
-and the bit currents read 3.134, 6.268, 12.535, 25.070, 50.140 and 100.280 uA against fixed halves of
-152.225 uA. The model's smallest step between adjacent codes is +0.068 deg, at code 31 (row trim_monotonic,
-at least 0). The controller's two searches run on the model with no detector skew or offset end at code 35
-(-0.021 deg). The model's temperature and supply terms are zero, so it holds at the corner of its fit only.
+The model agrees within 0.409 deg (row model_agree, at most 0.5 deg), worst at code 63: the curve of the DAC
+that steers 49 % of each tail is steeper at its ends than the offset, linear and cubic terms follow. The fit's
+residual at its four codes is 0.036 deg rms, its coefficients are -0.254 deg of offset, 5.918 deg of linear
+and 54.35 deg of cubic term, and the bit currents read 3.848, 7.696, 15.392, 30.784, 61.569 and 123.140 uA
+against fixed halves of 126.861 uA. The model's smallest step between adjacent codes is +0.092 deg, at code
+31 (row trim_monotonic, at least 0). The model's temperature and supply terms are zero, so it holds at the
+corner of its fit only.
 
 .. figure:: img/model_tt.png
 
    Phase error against code: the model at every code and the transistors at the model bench's seven codes
    (tt), with the trim bench's six codes at slow and fast. CI run of commit 01282e3, extracted divider and
-   trim DAC. Drawn by ``python3 -m sorrel.plots model``.
+   the trim DAC that steered 40 % of each tail; not drawn again. Drawn by ``python3 -m sorrel.plots model``.
 
 Mismatch
 --------
@@ -618,7 +614,7 @@ report needs a clock for its activities, so the stopped clock is a clock of 1 Hz
      - 168 uW
      - reported
 
-Figures from the flow bench in the CI run of commit 01282e3.
+Figures from the flow bench in the run of ``.ci/run`` on commit a99f6b2.
 
 Drawn core
 ----------
@@ -628,7 +624,7 @@ mirrored about the I-Q axis, the load resistors as their three modelled segments
 DAC's units in common-centroid order inside rings of dummies, and I and Q routes of equal length
 (doc/notes/core_layout.rst). ``layout/reduce.py`` merges the extraction's parallel units into instances with
 ``m`` and leaves out dummies with every terminal on one net, and every bench of the whole circuit simulates
-that netlist. ``signoff run signoff/sorrel_core.toml`` in the run of ``.ci/run`` on commit 01282e3 found no DRC errors in
+that netlist. ``signoff run signoff/sorrel_core.toml`` in the run of ``.ci/run`` on commit a99f6b2 found no DRC errors in
 either cell, matched both merged extractions against their schematics and layouts in LVS, and caught the
 planted layout fault.
 
@@ -644,9 +640,9 @@ planted layout fault.
      - Unit
    * - Phase drift of I over the last 20 ns, 11 GHz, code 32, extracted netlists (row core_lock)
      - at most 2
-     - 0.045
-     - 0.010
-     - 0.104
+     - 0.060
+     - 0.014
+     - 0.137
      - deg
    * - Area, divider / trim DAC
      - 
@@ -669,12 +665,13 @@ tracks stand a free slot from tracks that switch, and the two tails are kept apa
 Known limitations
 -----------------
 
-- The trim span at tt and fast (5.76 to 5.86 degrees at tt, 3.36 to 3.40 at fast, against 6) and the largest
-  code step at every corner (0.479 to 0.538 degrees against 0.25, at the ends of the range) miss the
-  specification. Three recorded attempts and an analysis show both out of reach with this steering
-  (doc/notes/trim_mechanism.rst). The span falls where the ring runs free far above 5.5 GHz, as at fast.
-- At fast, with I and Q 4 degrees apart at the pins, the calibration ends at the end of the trim range and
-  reaches 36.3 dB, which meets the 32 dB row and misses the 40 dB stretch.
+- The largest code step (0.585 to 0.714 degrees against 0.25, at the ends of the range) misses the
+  specification at every corner. Three recorded attempts and an analysis show it out of reach with this
+  steering (doc/notes/trim_mechanism.rst). signoff cannot judge the three trim rows, because it reads the
+  locked records of those attempts as file paths (signoff/pending); the trim bench's spans meet 6 degrees at
+  every corner.
+- At fast, with I and Q 4 degrees apart at the pins, the calibration reaches 35.9 dB, which meets the 32 dB
+  row and misses the 40 dB stretch.
 - With the fast models at -40 C the supply-ripple sideband at 10.3 GHz was -35.45 dBc at 2.375 V, 0.55 dB
   inside the limit, on the cells of commit d72d307, whose trim DAC steered 40 % of each tail.
 - The mismatch row runs as a record and not in CI, and its bench takes the detector's and comparator's

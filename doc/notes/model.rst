@@ -48,23 +48,24 @@ the middle, it predicted codes 0, 32 and 63 best in an exploratory run of nine c
 Parameters
 ----------
 
-The values are those that the model bench fitted at tt in the run below.
+The values are those that the model bench fitted at tt in the run of ``.ci/run`` on commit a99f6b2, with
+the trim DAC that steers 49 % of each tail.
 
 ===================  =====================================================  =========  ===========
 Parameter            Circuit quantity                                       Unit       tt, fitted
 ===================  =====================================================  =========  ===========
 v_threshold          switching point of the DAC's level shifters            V          0.6
 v_smooth             width of the bit's tanh                                V          0.02
-i_fixed_a            fixed half at side a, itail_a at code 0                A          152.225u
-i_fixed_b            fixed half at side b, itail_b at code 63               A          152.225u
-i_bit0 to i_bit5     current of each bit's unit group                       A          3.134u, 6.268u, 12.535u, 25.070u, 50.140u, 100.280u
+i_fixed_a            fixed half at side a, itail_a at code 0                A          126.861u
+i_fixed_b            fixed half at side b, itail_b at code 63               A          126.862u
+i_bit0 to i_bit5     current of each bit's unit group                       A          3.848u, 7.696u, 15.392u, 30.784u, 61.569u, 123.140u
 t_fit, v_fit         temperature and vcc of the fit                         C, V       27, 2.5
-phase_offset         phase error at balanced tails                          deg        -0.2694
-phase_linear         phase per unit of x at mid-scale                       deg        7.328
-phase_cubic          steepening towards the ends of the trim                deg        51.78
-amp_offset           Q over I at balanced tails                             dB         0.00007
-amp_linear           Q over I per unit of x                                 dB         -0.1780
-amp_cubic            cubic term of Q over I                                 dB         0.2643
+phase_offset         phase error at balanced tails                          deg        -0.2540
+phase_linear         phase per unit of x at mid-scale                       deg        5.918
+phase_cubic          steepening towards the ends of the trim                deg        54.35
+amp_offset           Q over I at balanced tails                             dB         0.00001
+amp_linear           Q over I per unit of x                                 dB         -0.1950
+amp_cubic            cubic term of Q over I                                 dB         0.0806
 \*_temp              change of a coefficient per kelvin                     per K      0
 \*_supply            change of a coefficient per volt of vcc                per V      0
 ===================  =====================================================  =========  ===========

@@ -30,7 +30,7 @@ code is uniform. The detector and comparator are then powered down.
 ## Results
 
 The figures of `sorrel_quad` below are from `signoff run signoff/sorrel_quad.toml` in a run of `.ci/run` on
-a clean clone of commit 01282e3 (2026-12-22), with the divider and the trim DAC taken from the extraction of
+a clean clone of commit a99f6b2 (2026-12-22), with the divider and the trim DAC taken from the extraction of
 their layouts (`layout/core.py`, parallel units merged by `layout/reduce.py`) and the other blocks from their
 schematics in `cells/`. The model figures are those of the Verilog-A model fitted in the same run. The bench
 is the one that printed the figure, and the worst corner is given with the other two in parentheses where
@@ -38,28 +38,28 @@ they differ.
 
 | Row | Limit | Worst (others) | Where | Bench | Status |
 |---|---|---|---|---|---|
-| cal_tt | ≥ 32 dB | 65.4 dB | tt | cal | met |
-| cal_irr | ≥ 32 dB | 53.6 dB (tt 65.4, slow 67.4) | fast | cal | met |
-| cal_unbalanced | ≥ 32 dB | 36.3 dB (fast +1 38.3, slow 40.4 and 44.8, tt 47.2 and 47.2) | fast, unbalance -1 | cal | met |
-| cal_unbalanced_before | ≤ 32 dB | 31.0 dB (tt 30.6, fast 29.9) | slow, unbalance +1 | cal | met |
+| cal_tt | ≥ 32 dB | 65.2 dB | tt | cal | met |
+| cal_irr | ≥ 32 dB | 53.8 dB (tt 65.2, slow 61.5) | fast | cal | met |
+| cal_unbalanced | ≥ 32 dB | 35.9 dB (fast -1 38.3, slow 57.5 and 63.0, tt 46.7 and 48.1) | fast, unbalance +1 | cal | met |
+| cal_unbalanced_before | ≤ 32 dB | 31.0 dB (tt 30.5, fast 29.9) | slow, unbalance +1 | cal | met |
 | cal_cycles | ≤ 16 cycles | 14 | every corner | cal | met |
-| irr_before | reported | 43.2 dB (tt 45.6, slow 44.8) | fast | cal | stretch, reported |
-| irr_stretch | ≥ 40 dB | 53.6 dB (tt 65.4, slow 67.4) | fast | cal | met (stretch) |
-| irr_stretch_unbalanced | ≥ 40 dB | 36.3 dB (fast +1 38.3, slow 40.4 or more, tt 47.2 or more) | fast, unbalance -1 | cal | missed (stretch), pending |
-| power | ≤ 40 mW | 38.7 mW | tt | cal | met |
-| powerdown | ≤ 1 uA | 0.038 uA (tt 0.007, slow 0.012) | fast | cal | met |
-| vce | ≤ 1.5 V | 1.42 V (tt 1.34, slow 1.30) | fast | cal | met |
+| irr_before | reported | 44.6 dB (tt 47.2, slow 45.3) | fast | cal | stretch, reported |
+| irr_stretch | ≥ 40 dB | 53.8 dB (tt 65.2, slow 61.5) | fast | cal | met (stretch) |
+| irr_stretch_unbalanced | ≥ 40 dB | 35.9 dB (fast -1 38.3, slow 57.5 or more, tt 46.7 or more) | fast, unbalance +1 | cal | missed (stretch), pending |
+| power | ≤ 40 mW | 38.6 mW | tt | cal | met |
+| powerdown | ≤ 1 uA | 0.032 uA (tt 0.007, slow 0.012) | fast | cal | met |
+| vce | ≤ 1.5 V | 1.43 V (tt 1.33, slow 1.29) | fast | cal | met |
 | vce_quasi_static | ≤ 1.5 V | 1.28 V (tt 1.05, slow 1.06) | fast | powerup | met |
-| lock | ≤ 2 deg | 0.316 deg (tt 0.241, slow 0.196) | fast, code 0, 11.65 GHz | lock | met |
-| quadrature | 0 to 180 deg | 82.7 to 97.0 deg | slow | lock | met |
-| swing | ≥ 300 mVpp | 411 mVpp (tt 436, slow 468) | fast, code 63, 11.65 GHz | lock | met |
-| startup | ≤ 50 ns | 18.0 ns (tt 18.0, slow 15.3) | fast and tt, code 32, 10.3 GHz | lock | met |
-| vce_band | ≤ 1.5 V | 1.40 V (tt 1.35, slow 1.31) | fast | lock | met |
-| trim_span_low | ≥ 6 deg | 3.40 deg (tt 5.86, slow 6.79) | fast | trim | out of reach, pending |
-| trim_span_high | ≥ 6 deg | 3.36 deg (tt 5.76, slow 6.91) | fast | trim | out of reach, pending |
-| trim_step | ≤ 0.25 deg | 0.538 deg (slow 0.511, fast 0.479) | tt | trim | out of reach, pending |
-| ripple | ≤ -35 dBc | -36.3 dBc (tt -36.6, slow -37.0) | fast, 10.3 GHz | ripple | met |
-| model_agree | ≤ 0.5 deg | 0.040 deg | tt, code 63 | model | met |
+| lock | ≤ 2 deg | 0.313 deg (tt 0.231, slow 0.181) | fast | lock | met |
+| quadrature | 0 to 180 deg | 79.5 to 100.1 deg | slow | lock | met |
+| swing | ≥ 300 mVpp | 407 mVpp (tt 432, slow 466) | fast, code 63, 11.65 GHz | lock | met |
+| startup | ≤ 50 ns | 17.6 ns (tt 17.6, slow 9.0) | fast and tt, code 32, 10.3 GHz | lock | met |
+| vce_band | ≤ 1.5 V | 1.41 V (tt 1.34, slow 1.30) | fast | lock | met |
+| trim_span_low | ≥ 6 deg | 6.52 deg (tt 9.17, slow 9.76) | fast | trim | figure met; not judged (tool), pending |
+| trim_span_high | ≥ 6 deg | 6.42 deg (tt 9.11, slow 10.00) | fast | trim | figure met; not judged (tool), pending |
+| trim_step | ≤ 0.25 deg | 0.714 deg (tt 0.670, slow 0.585) | fast | trim | out of reach; not judged (tool), pending |
+| ripple | ≤ -35 dBc | -36.6 dBc (tt -36.7, slow -37.1) | fast, 10.3 GHz | ripple | met |
+| model_agree | ≤ 0.5 deg | 0.409 deg | tt, code 63 | model | met |
 | mismatch_irr | ≥ 32 dB | not run in CI | | mismatch | pending, see below |
 | logic_bench | 0 failures | 0 | RTL | logic | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | reset | met |
@@ -71,28 +71,29 @@ The project's own rows beside them:
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| trim_monotonic | ≥ 0 deg | 0.068 deg, at code 31 | tt, model | model | met |
+| trim_monotonic | ≥ 0 deg | 0.092 deg, at code 31 | tt, model | model | met |
 | controller_power | ≤ 0.1 mW | 0.035 uW (168 uW with the clock running) | typical Liberty corner | flow | met, see below |
-| lock_slow_hot_low | ≤ 2 deg | 0.241 deg | slow models at 85 C, 2.375 V, code 0, 11.65 GHz | lock | met |
-| lock_slow_hot_high | ≤ 2 deg | 0.322 deg | slow models at 85 C, 2.625 V, code 0, 10.3 GHz | lock | met |
-| quadrature_slow_hot_low | 0 to 180 deg | 87.1 to 92.3 deg | slow models at 85 C, 2.375 V | lock | met |
-| quadrature_slow_hot_high | 0 to 180 deg | 86.5 to 92.9 deg | slow models at 85 C, 2.625 V | lock | met |
+| lock_slow_hot_low | ≤ 2 deg | 0.248 deg | slow models at 85 C, 2.375 V, code 0, 11.65 GHz | lock | met |
+| lock_slow_hot_high | ≤ 2 deg | 0.278 deg | slow models at 85 C, 2.625 V, code 0, 11.65 GHz | lock | met |
+| quadrature_slow_hot_low | 0 to 180 deg | 85.3 to 94.1 deg | slow models at 85 C, 2.375 V | lock | met |
+| quadrature_slow_hot_high | 0 to 180 deg | 84.5 to 95.0 deg | slow models at 85 C, 2.625 V | lock | met |
 
 The cal bench takes image rejection both from the LO fundamentals at the quad bases and through the
 receiver's quads, from two small RF tones (doc/notes/irr_through_quads.rst), and the rows take the lower
-figure. With I and Q moved apart the quads read up to 1.7 dB below the fundamentals after calibration (slow,
-unbalance -1). At fast the trim span is 3.4 deg on each side, less than the 4 deg by which the unbalanced
-case moves I and Q apart, so the loop ends at the end of the code range there: 36.3 dB, which meets the
-32 dB row and misses the 40 dB stretch (signoff/pending, irr_stretch_unbalanced_fast). The span fell at
-fast when the divider's delay lines were narrowed from 6.2 to 4.7 um so that the ring locks to 11.65 GHz
-with the slow models at 85 C (rows lock_slow_hot_* and quadrature_slow_hot_*; doc/notes/divider_lock_slow_hot.rst).
+figure. The trim DAC steers 49 % of each tail (doc/notes/trim_range_mismatch.rst). At fast with I and Q moved
+4 deg apart the loop ends at code 4 with unbalance +1, where the steps are coarsest, and reaches 35.9 dB, which
+meets the 32 dB row and misses the 40 dB stretch (signoff/pending, irr_stretch_unbalanced_fast).
 
-The verdict of that run was SIGNOFF PASS for sorrel_core and SIGNOFF OPEN for sorrel_quad: every row that
-failed is on the pending list (the three trim rows, which carry the locked record of three attempts that
-shows them out of reach, and mismatch_irr). The planted circuit faults
-`tests/faults/iq_buffer_reference_resistor.patch` (row vce_quasi_static, 1.82 V at fast),
-`tests/faults/dac_msb_switch_narrow.patch` (row trim_monotonic, -0.054 deg, through the model's bit currents)
-and the controller fault `tests/faults/second_pass_not_inverted.patch` (row logic_bench) are caught.
+In that run sorrel_core and sorrel_mismatch ended SIGNOFF PASS. sorrel_quad ended SIGNOFF FAIL on one item:
+its spec rows were all met or on the pending list (mismatch_irr, and the three trim rows, which signoff 1.6c
+cannot judge because it reads the locked records of their three attempts as file paths), but the planted fault
+`tests/faults/iq_buffer_reference_resistor.patch` gave no figure, its power-up sweep stopping at 1.5 V at tt.
+Commit 9c4e922 gives the power-up bench's sweep the trim bench's gmin steps: the unfaulted figures are the
+same to the printed digits and the faulted run reads 1.82 V at fast. The whole of `.ci/run` was not run again
+on that commit (doc/notes/ci_time.rst). The other planted faults,
+`tests/faults/dac_msb_switch_narrow.patch` (row trim_monotonic, through the model's bit currents) and the
+controller fault `tests/faults/second_pass_not_inverted.patch` (row logic_bench), were caught, as was the
+layout fault `tests/faults/dac_unit_wrong_tail.patch` of sorrel_core.
 
 The mismatch row runs as a record and not in CI, because its 30 samples take about 110 CPU-minutes, which
 would take CI to its 75 minutes or past them (`make mismatch-irr-record`, doc/records/mismatch_irr.md). Its
@@ -107,7 +108,7 @@ read -0.31 deg there, its untrimmed error lying beyond its range (doc/notes/trim
 
 | Row of `sorrel_core` | Limit | Worst (others) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| core_lock | ≤ 2 deg | 0.104 deg (tt 0.045, slow 0.010) | fast | extracted divider and trim DAC | met |
+| core_lock | ≤ 2 deg | 0.137 deg (tt 0.060, slow 0.014) | fast | extracted divider and trim DAC | met |
 
 DRC of both cells has no errors, both merged extractions match their schematics and layouts in LVS, and the
 planted layout fault `tests/faults/dac_unit_wrong_tail.patch` is caught (same CI run).
@@ -142,11 +143,10 @@ The tests and the whole sign-off, as CI runs them:
 `make check` builds everything, runs the measurement tests with pytest, and then `signoff run` on every
 configuration in `signoff/`. `.ci/run` checks that the tools are present and runs `make check`.
 
-`.ci/run` took 73 minutes on 8 cores on a clean clone of commit 01282e3, against the 75 minutes that the
-project keeps to; the run of commit d72d307 before it, with the same benches, took 61 minutes. For most of
-the later run a lock-edge sweep also ran at the lowest priority, so its 73 minutes are high by an amount that
-was not measured. Almost all of it is `signoff run`, and the planted faults add 3 to 9 minutes at its end,
-most of it one model bench run. The benches, with the time points of every run from its waves and the CPU
+`.ci/run` took 45 minutes on 8 cores on a clean clone of commit a99f6b2, against the 75 minutes that the
+project keeps to, with the five mismatch samples of `sorrel_mismatch` on two cores beside the other
+configurations. The bench table below is from the run of commit 01282e3 (73 minutes, with a lock-edge sweep
+beside it) and was not measured again. The benches, with the time points of every run from its waves and the CPU
 time of every run sampled from /proc while that CI ran:
 
 | Bench | Runs | Time points a run | Simulated | CPU-minutes a run |
