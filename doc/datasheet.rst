@@ -126,7 +126,7 @@ detector on or flips q_inv, which leaves 15 ns to settle.
 .. figure:: img/cal_tt.png
 
    Calibration at typical with I and Q moved about 4 degrees apart at the pins (cal bench, unbalance +1,
-   extracted divider and trim DAC, run of ``.ci/run`` on commit 01282e3). Drawn by
+   extracted divider and trim DAC, run of ``.ci/run`` on commit a99f6b2). Drawn by
    ``python3 -m sorrel.plots cal`` from that run. The title's figures are the lower of the LO and quad ones.
 
 Performance
@@ -307,7 +307,7 @@ commit d72d307, which has the delay lines of this one).
 .. figure:: img/ripple_fast.png
 
    Spectrum of I around the LO at fast and 10.3 GHz input, ripple bench, run of ``.ci/run`` on commit
-   01282e3, extracted divider and trim DAC. Drawn by ``python3 -m sorrel.plots ripple``.
+   a99f6b2, extracted divider and trim DAC. Drawn by ``python3 -m sorrel.plots ripple``.
 
 Trim
 ----
@@ -428,8 +428,8 @@ corner of its fit only.
 .. figure:: img/model_tt.png
 
    Phase error against code: the model at every code and the transistors at the model bench's seven codes
-   (tt), with the trim bench's six codes at slow and fast. CI run of commit 01282e3, extracted divider and
-   the trim DAC that steered 40 % of each tail; not drawn again. Drawn by ``python3 -m sorrel.plots model``.
+   (tt), with the trim bench's six codes at slow and fast. Run of ``.ci/run`` on commit a99f6b2, extracted
+   divider and trim DAC. Drawn by ``python3 -m sorrel.plots model``.
 
 Mismatch
 --------
