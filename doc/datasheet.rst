@@ -667,9 +667,7 @@ Known limitations
 
 - The largest code step (0.585 to 0.714 degrees against 0.25, at the ends of the range) misses the
   specification at every corner. Three recorded attempts and an analysis show it out of reach with this
-  steering (doc/notes/trim_mechanism.rst). signoff cannot judge the three trim rows, because it reads the
-  locked records of those attempts as file paths (signoff/pending); the trim bench's spans meet 6 degrees at
-  every corner.
+  steering (doc/notes/trim_mechanism.rst).
 - At fast, with I and Q 4 degrees apart at the pins, the calibration reaches 35.9 dB, which meets the 32 dB
   row and misses the 40 dB stretch.
 - With the fast models at -40 C the supply-ripple sideband at 10.3 GHz was -35.45 dBc at 2.375 V, 0.55 dB

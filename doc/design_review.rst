@@ -623,3 +623,8 @@ and normalisation of the Hartley figure and the tones' effect on the LO were fou
      - blocking
      - The trim DAC steers 49 % of each tail.
      - row ``mismatch_range_fast``; doc/notes/trim_range_mismatch.rst
+   * - The locked trim rows named their attempts in prose, which signoff reads as file paths, so it judged none
+       of the three.
+     - misleading report
+     - Lock mended; each attempt recorded in its own file.
+     - rows ``trim_span_low``, ``trim_span_high``, ``trim_step``

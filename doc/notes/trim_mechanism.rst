@@ -3,7 +3,8 @@ What carries the trim to the quads
 
 The quad bases follow the zero crossings of the ring outputs, not their fundamental. In settled runs of
 the LO path with the real I/Q buffers (``python3 -m sorrel.trim_sweep``, benches/blocks/lo_path_phase.sp,
-11 GHz, schematic), the delay from a ring output's zero crossings to the fundamental at its quad base is
+11 GHz, schematic of commit 17a869f, whose trim DAC steered 40 % of each tail; the figures of this note
+come from that design), the delay from a ring output's zero crossings to the fundamental at its quad base is
 21.9 to 22.6 degrees at every code at typical, the same for I and Q within 0.35 degrees. The buffers
 therefore add no amplitude-to-phase conversion of their own. What separates the two figures is the ring's
 waveform. At code 0 the I stage runs on 1.2 mA and its output carries a third harmonic of 0.22 of the
@@ -76,24 +77,12 @@ trim.settling_deg.
 Attempts on the trim rows
 -------------------------
 
-Three changes were simulated at the three locked corners (settled runs, codes 0, 1, 31 and 32; codes 62
-and 63 mirror 1 and 0 within 0.01 degrees).
+Three changes were simulated at the three locked corners on the design of commit 17a869f, each recorded in a
+file of its own with its change, runs and figures:
 
-1. Fixed capacitance at the tail reference nodes (1 pF, then 0.5 pF), against the carry dip. The carry
-   step became uniform at typical and slow (0.123 and 0.128 degrees against 0.15 either side), but the
-   spans and end steps did not move: typical 6.33 degrees at code 0 with a 0.294 end step, slow 7.00
-   and 0.27, fast 3.60 and 0.247, with 31 to 32 still 0.051 at fast. The capacitor ties the tail bases
-   to ac ground through their 600 ohm feeds, loads the injection, and slowed the settling at slow from
-   0.012 to 0.23 degrees between the last two 10 ns windows (0.057 with 0.5 pF). It was not kept.
-2. Emitter-coupled tails. Each tail's own degeneration went from 80 to 20 ohm and the shared 110 ohm
-   lost its bypass, so that the injected current divides as I_a I_b / (I_a + I_b) and the injection
-   share of each tail, and with it the phase, becomes linear in the steered fraction. The injection was
-   cut by a 0.1 pF / 0.2 pF divider to keep the tail swing. The ring's own phase grew (+4.78 degrees at
-   code 0 at typical, +7.14 at slow, +2.38 at fast), and the harmonic term fell with it, which left
-   +0.66, -0.58 and +3.16 degrees at the quads. The trim collapsed.
-3. Degenerated ring pairs, 60 ohm in each emitter, so that the stage gain becomes a resistor ratio and
-   the transistors' speed matters less. The ring no longer locked at 11 GHz at any corner (phase still
-   moving by 1.7 to 150 degrees between the last two windows).
+1. doc/notes/trim_attempt_tail_capacitors.rst: 1 pF and 0.5 pF at the tail reference nodes.
+2. doc/notes/trim_attempt_coupled_tails.rst: emitter-coupled tails.
+3. doc/notes/trim_attempt_degenerated_ring.rst: 60 ohm in each ring emitter.
 
 A fourth idea was checked on saved waveforms only: a buffer input summed from the collector and the end
 of the delay line. Its weights can level the three locked corners near 3.5 degrees at code 0 (0.7 of the
@@ -105,6 +94,9 @@ Conclusion
 
 With tail steering in this ring, the phase per code follows the speed of the npn13G2 by a factor of four
 over temperature and three over its process corners, and the end-to-mean ratio runs from 0.96 to 2.66
-with it. The window of the trim rows needs the product of the corner spread and the end ratio under
-1.29, against about 2.8 at the locked corners. trim_span_low, trim_span_high and trim_step remain in
-signoff/pending with the figures of the landed design.
+with it. Meeting the spans and the step together needs the product of the corner spread and the end ratio
+under 1.29, against about 2.8 at the locked corners. The trim DAC steers 49 % of each tail, which the range
+under mismatch at fast needs (doc/notes/trim_range_mismatch.rst), so trim_span_low and trim_span_high meet 6
+degrees at every corner and trim_step is missed, its end steps steeper than the middle at every corner. The
+three attempts above record it as out of reach, and it stays in signoff/pending with the figures of the
+landed design.
