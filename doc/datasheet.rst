@@ -279,8 +279,8 @@ every corner, and analysis with three recorded attempts shows it out of reach (d
 Power at fast is 43.1 mW; the power row holds at typical.
 
 With the slow models at 85 C (rows lock_slow_hot_low and _high, quadrature_slow_hot_low and _high, vcc 2.375
-and 2.625 V) the phase drift is at most 0.278 degree and Q lags I by 84.5 to 95.0 degrees over the band
-and codes 0, 32 and 63.
+and 2.625 V) the phase drift is at most 0.276 degree and Q lags I by 84.5 to 95.0 degrees over the band
+and codes 0, 32 and 63 (run of ``.ci/run`` on commit 31f2bf9).
 
 Image rejection through the quads
 ---------------------------------

@@ -1,7 +1,7 @@
 CI time
 =======
 
-The project keeps ``.ci/run`` at 60 minutes or less on 8 cores. It does not yet.
+The project keeps ``.ci/run`` at 75 minutes or less on 8 cores, with the model's rows in it.
 
 Where the time goes
 -------------------
@@ -117,9 +117,8 @@ runs its first five samples at fast in CI on two cores beside the other configur
 Not tried, and open: shorter cal runs (the clock is the specification's 100 MHz and the controller needs
 14 cycles, so a cal run cannot be shorter than about 230 ns).
 
-The run of ``.ci/run`` on a clean clone of commit a99f6b2, with the configuration sorrel_mismatch (five
-mismatch samples at fast on two cores beside the others), took 45 minutes. sorrel_quad ended SIGNOFF FAIL on
-the planted fault iq_buffer_reference_resistor, whose faulted power-up sweep stopped at 1.5 V at tt and gave no
-figure; commit 9c4e922 mends the sweep with the trim bench's gmin steps, and only the power-up bench and the
-faults of sorrel_quad were run on it, not the whole of ``.ci/run``.
-
+The run of ``.ci/run`` on a clean clone of commit 31f2bf9, with the configuration sorrel_mismatch (five
+mismatch samples at fast on two cores beside the others), took 32 minutes; sorrel_quad's spec rows took 27
+of them (1625 s) and its three planted faults 4 (247 s). The run of commit a99f6b2 took 45 minutes, with
+the planted fault iq_buffer_reference_resistor's power-up sweep stopping at 1.5 V at tt; the power-up
+bench's gmin steps of commit 9c4e922 mend that sweep, and the fault is caught at fast in the 31f2bf9 run.

@@ -10,8 +10,8 @@ Change
 
 On the design of commit 17a869f (schematic, trim DAC steering 40 % of each tail), each divider tail's own
 emitter degeneration went from 80 to 20 ohm and the shared 110 ohm between the tails lost its bypass. The
-injected current then divides as I_a I_b / (I_a + I_b), so that the injection share of each tail, and with it
-the phase, becomes linear in the steered fraction and the end steps fall to the mean. The injection was cut by
+injected current then divides as I_a I_b / (I_a + I_b), which makes the injection share of each tail linear in
+the steered fraction; the aim was a phase linear in the code, with end steps equal to the mean. The injection was cut by
 a 0.1 pF / 0.2 pF capacitive divider to keep the tail swing.
 
 Runs

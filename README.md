@@ -30,7 +30,7 @@ code is uniform. The detector and comparator are then powered down.
 ## Results
 
 The figures of `sorrel_quad` below are from `signoff run signoff/sorrel_quad.toml` in a run of `.ci/run` on
-a clean clone of commit a99f6b2 (2026-12-22), with the divider and the trim DAC taken from the extraction of
+a clean clone of commit 31f2bf9 (2026-12-22), with the divider and the trim DAC taken from the extraction of
 their layouts (`layout/core.py`, parallel units merged by `layout/reduce.py`) and the other blocks from their
 schematics in `cells/`. The model figures are those of the Verilog-A model fitted in the same run. The bench
 is the one that printed the figure, and the worst corner is given with the other two in parentheses where
@@ -43,21 +43,21 @@ they differ.
 | cal_unbalanced | ≥ 32 dB | 35.9 dB (fast -1 38.3, slow 57.5 and 63.0, tt 46.7 and 48.1) | fast, unbalance +1 | cal | met |
 | cal_unbalanced_before | ≤ 32 dB | 31.0 dB (tt 30.5, fast 29.9) | slow, unbalance +1 | cal | met |
 | cal_cycles | ≤ 16 cycles | 14 | every corner | cal | met |
-| irr_before | reported | 44.6 dB (tt 47.2, slow 45.3) | fast | cal | stretch, reported |
+| irr_before | reported | 44.6 dB (tt 47.2, slow 45.6) | fast | cal | stretch, reported |
 | irr_stretch | ≥ 40 dB | 53.8 dB (tt 65.2, slow 61.5) | fast | cal | met (stretch) |
 | irr_stretch_unbalanced | ≥ 40 dB | 35.9 dB (fast -1 38.3, slow 57.5 or more, tt 46.7 or more) | fast, unbalance +1 | cal | missed (stretch), pending |
 | power | ≤ 40 mW | 38.6 mW | tt | cal | met |
 | powerdown | ≤ 1 uA | 0.032 uA (tt 0.007, slow 0.012) | fast | cal | met |
 | vce | ≤ 1.5 V | 1.43 V (tt 1.33, slow 1.29) | fast | cal | met |
 | vce_quasi_static | ≤ 1.5 V | 1.28 V (tt 1.05, slow 1.06) | fast | powerup | met |
-| lock | ≤ 2 deg | 0.313 deg (tt 0.231, slow 0.181) | fast | lock | met |
+| lock | ≤ 2 deg | 0.300 deg (tt 0.231, slow 0.181) | fast | lock | met |
 | quadrature | 0 to 180 deg | 79.5 to 100.1 deg | slow | lock | met |
 | swing | ≥ 300 mVpp | 407 mVpp (tt 432, slow 466) | fast, code 63, 11.65 GHz | lock | met |
 | startup | ≤ 50 ns | 17.6 ns (tt 17.6, slow 9.0) | fast and tt, code 32, 10.3 GHz | lock | met |
 | vce_band | ≤ 1.5 V | 1.41 V (tt 1.34, slow 1.30) | fast | lock | met |
-| trim_span_low | ≥ 6 deg | 6.52 deg (tt 9.17, slow 9.76) | fast | trim | figure met; not judged (tool), pending |
-| trim_span_high | ≥ 6 deg | 6.42 deg (tt 9.11, slow 10.00) | fast | trim | figure met; not judged (tool), pending |
-| trim_step | ≤ 0.25 deg | 0.714 deg (tt 0.670, slow 0.585) | fast | trim | out of reach; not judged (tool), pending |
+| trim_span_low | ≥ 6 deg | 6.52 deg (tt 9.17, slow 9.76) | fast | trim | met |
+| trim_span_high | ≥ 6 deg | 6.42 deg (tt 9.11, slow 10.00) | fast | trim | met |
+| trim_step | ≤ 0.25 deg | 0.714 deg (tt 0.670, slow 0.585) | fast | trim | missed, out of reach (three recorded attempts), pending |
 | ripple | ≤ -35 dBc | -36.6 dBc (tt -36.7, slow -37.1) | fast, 10.3 GHz | ripple | met |
 | model_agree | ≤ 0.5 deg | 0.409 deg | tt, code 63 | model | met |
 | mismatch_irr | ≥ 32 dB | not run in CI | | mismatch | pending, see below |
@@ -74,7 +74,7 @@ The project's own rows beside them:
 | trim_monotonic | ≥ 0 deg | 0.092 deg, at code 31 | tt, model | model | met |
 | controller_power | ≤ 0.1 mW | 0.035 uW (168 uW with the clock running) | typical Liberty corner | flow | met, see below |
 | lock_slow_hot_low | ≤ 2 deg | 0.248 deg | slow models at 85 C, 2.375 V, code 0, 11.65 GHz | lock | met |
-| lock_slow_hot_high | ≤ 2 deg | 0.278 deg | slow models at 85 C, 2.625 V, code 0, 11.65 GHz | lock | met |
+| lock_slow_hot_high | ≤ 2 deg | 0.276 deg | slow models at 85 C, 2.625 V, code 0, 11.65 GHz | lock | met |
 | quadrature_slow_hot_low | 0 to 180 deg | 85.3 to 94.1 deg | slow models at 85 C, 2.375 V | lock | met |
 | quadrature_slow_hot_high | 0 to 180 deg | 84.5 to 95.0 deg | slow models at 85 C, 2.625 V | lock | met |
 
@@ -84,16 +84,13 @@ figure. The trim DAC steers 49 % of each tail (doc/notes/trim_range_mismatch.rst
 4 deg apart the loop ends at code 4 with unbalance +1, where the steps are coarsest, and reaches 35.9 dB, which
 meets the 32 dB row and misses the 40 dB stretch (signoff/pending, irr_stretch_unbalanced_fast).
 
-In that run sorrel_core and sorrel_mismatch ended SIGNOFF PASS. sorrel_quad ended SIGNOFF FAIL on one item:
-its spec rows were all met or on the pending list (mismatch_irr, and the three trim rows, which signoff 1.6c
-cannot judge because it reads the locked records of their three attempts as file paths), but the planted fault
-`tests/faults/iq_buffer_reference_resistor.patch` gave no figure, its power-up sweep stopping at 1.5 V at tt.
-Commit 9c4e922 gives the power-up bench's sweep the trim bench's gmin steps: the unfaulted figures are the
-same to the printed digits and the faulted run reads 1.82 V at fast. The whole of `.ci/run` was not run again
-on that commit (doc/notes/ci_time.rst). The other planted faults,
-`tests/faults/dac_msb_switch_narrow.patch` (row trim_monotonic, through the model's bit currents) and the
-controller fault `tests/faults/second_pass_not_inverted.patch` (row logic_bench), were caught, as was the
-layout fault `tests/faults/dac_unit_wrong_tail.patch` of sorrel_core.
+In that run sorrel_core and sorrel_mismatch ended SIGNOFF PASS, and sorrel_quad ended SIGNOFF OPEN: every
+row was met except the two on the pending list, trim_step, out of reach by three recorded attempts
+(`doc/notes/trim_attempt_*.rst`), and mismatch_irr, which runs as a record (below). All four planted faults
+were caught: `tests/faults/iq_buffer_reference_resistor.patch` (power-up row vce_quasi_static),
+`tests/faults/dac_msb_switch_narrow.patch` (row trim_monotonic, through the model's bit currents), the
+controller fault `tests/faults/second_pass_not_inverted.patch` (row logic_bench), and the layout fault
+`tests/faults/dac_unit_wrong_tail.patch` of sorrel_core.
 
 The mismatch row runs as a record and not in CI, because its 30 samples take about 110 CPU-minutes, which
 would take CI to its 75 minutes or past them (`make mismatch-irr-record`, doc/records/mismatch_irr.md). Its
@@ -143,7 +140,7 @@ The tests and the whole sign-off, as CI runs them:
 `make check` builds everything, runs the measurement tests with pytest, and then `signoff run` on every
 configuration in `signoff/`. `.ci/run` checks that the tools are present and runs `make check`.
 
-`.ci/run` took 45 minutes on 8 cores on a clean clone of commit a99f6b2, against the 75 minutes that the
+`.ci/run` took 32 minutes on 8 cores on a clean clone of commit 31f2bf9, against the 75 minutes that the
 project keeps to, with the five mismatch samples of `sorrel_mismatch` on two cores beside the other
 configurations. The bench table below is from the run of commit 01282e3 (73 minutes, with a lock-edge sweep
 beside it) and was not measured again. The benches, with the time points of every run from its waves and the CPU
