@@ -122,3 +122,10 @@ mismatch samples at fast on two cores beside the others), took 32 minutes; sorre
 of them (1625 s) and its three planted faults 4 (247 s). The run of commit a99f6b2 took 45 minutes, with
 the planted fault iq_buffer_reference_resistor's power-up sweep stopping at 1.5 V at tt; the power-up
 bench's gmin steps of commit 9c4e922 mend that sweep, and the fault is caught at fast in the 31f2bf9 run.
+
+The run of commit 6d82ac1 (documents only since 31f2bf9, same figures) also took 32 minutes, with the CPU time of
+every ngspice process sampled from /proc each second: 205 CPU-minutes for the spec runs of the three
+configurations (lock 84, cal 63, trim 18, ripple 17, mismatch 13, model 4, core 3, power-up 2) and about 6 for
+the planted faults. A cal run took 6.1 to 8.5 CPU-minutes against 13.5 to 21.5 in the sampled run of commit
+01282e3, which shared the machine with a lock-edge sweep; how much of the difference that accounts for was not
+measured.

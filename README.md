@@ -140,22 +140,23 @@ The tests and the whole sign-off, as CI runs them:
 `make check` builds everything, runs the measurement tests with pytest, and then `signoff run` on every
 configuration in `signoff/`. `.ci/run` checks that the tools are present and runs `make check`.
 
-`.ci/run` took 32 minutes on 8 cores on a clean clone of commit 31f2bf9, against the 75 minutes that the
-project keeps to, with the five mismatch samples of `sorrel_mismatch` on two cores beside the other
-configurations. In the bench table below the runs and time points are from that run (time points read from
-each run's waves); the CPU-minutes are from the run of commit 01282e3 (73 minutes, with a lock-edge sweep
-beside it), sampled from /proc while that CI ran, and were not measured again (this run kept no CPU times):
+`.ci/run` took 32 minutes on 8 cores on a clean clone of commit 31f2bf9 and again on commit 6d82ac1 (same
+figures in every row), against the 75 minutes that the project keeps to, with the five mismatch samples of
+`sorrel_mismatch` on two cores beside the other configurations. The bench table below is from the run of
+6d82ac1: the time points of every run read from its waves, and the CPU time of every ngspice process sampled
+from /proc each second while that CI ran, summed over each run's folder. The spec runs took 205 CPU-minutes
+and the planted faults about 6 more.
 
 | Bench | Runs | Time points a run | Simulated | CPU-minutes a run |
 |---|---|---|---|---|
-| lock | 30 (3 corners, 2 band edges, codes 0, 32 and 63; 12 more with the slow models at 85 C at both supplies) | 20,976 to 23,579 | 120 ns, steps of at most 6 ps | 4.9 to 9.0 |
-| ripple | 6 (3 corners, 2 band edges) | 25,987 to 27,113 | 103 ns, 4 ps | 5.7 to 8.9 |
-| trim | 3 | 64,009 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 14.0 to 15.7 |
-| cal | 9 (3 corners, unbalance 0, +1 and -1) | 59,392 to 60,358 | 237 ns, 4 ps, reltol 1e-3, with the controller in Icarus | 13.5 to 21.5 |
-| model | 1 (tt) | 39,966 in the LO path | DAC walk, 154 ns of the LO path at 4 ps, the model at 64 codes | 11.8 |
-| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 4,751 to 5,251 | DC sweep of vcc up and down | 0.7 to 1.0 |
-| mismatch (sorrel_mismatch) | 5 (fast, samples 1 to 5) | 23,621 to 23,706 in the session's transient | DAC walks, then 93 ns from the supply ramp at 4 ps with the calibration on the sample's model | 3.1 to 4.2 (record run of commit a5d86af) |
-| core (sorrel_core) | 3 | not read (no waves kept) | 100 ns, 5 ps, on the extracted divider and trim DAC | 1.6 to 2.1 |
+| lock | 30 (3 corners, 2 band edges, codes 0, 32 and 63; 12 more with the slow models at 85 C at both supplies) | 20,976 to 23,579 | 120 ns, steps of at most 6 ps | 2.2 to 3.6 |
+| ripple | 6 (3 corners, 2 band edges) | 25,987 to 27,113 | 103 ns, 4 ps | 2.5 to 3.4 |
+| trim | 3 | 64,009 | 128 ns, 2 ps, after a DC sweep of the 64 codes | 5.7 to 6.5 |
+| cal | 9 (3 corners, unbalance 0, +1 and -1) | 59,392 to 60,358 | 237 ns, 4 ps, reltol 1e-3, with the controller in Icarus | 6.1 to 8.5 |
+| model | 1 (tt) | 39,966 in the LO path | DAC walk, 154 ns of the LO path at 4 ps, the model at 64 codes | 4.2 |
+| powerup | 6 (3 corners, iref from 0 V and from 1.5 V) | 4,751 to 5,251 | DC sweep of vcc up and down | 0.4 |
+| mismatch (sorrel_mismatch) | 5 (fast, samples 1 to 5) | 23,621 to 23,706 in the session's transient | DAC walks, then 93 ns from the supply ramp at 4 ps with the calibration on the sample's model | 2.4 to 3.0 |
+| core (sorrel_core) | 3 | not read (no waves kept) | 100 ns, 5 ps, on the extracted divider and trim DAC | 1.0 |
 | logic, reset | 1 each | | Icarus | |
 | flow | 1 | | OpenROAD | |
 
